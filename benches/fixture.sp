@@ -1,0 +1,24 @@
+* TESTBENCH AROUND KOLGMC_TOP
+.param code=15 tone1=0 freq1=1meg tone2=0 freq2=30meg delay=0 vstart={vdd} ramp=1n
+vsup VDD 0 dc {vdd} pwl(0 {vstart} {ramp} {vdd})
+vsig SIG 0 dc {vdd/2} ac 1 sin({vdd/2} {tone1} {freq1} {delay})
+vsig2 SRC SIG dc 0 sin(0 {tone2} {freq2} {delay})
+rsrc SRC IN 1k
+ibias VDD IBIAS dc 10u
+
+* CODE PINS
+vt0 TS0 0 dc {vdd*(code - 2*floor(code/2))}
+vt1 TS1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 TS2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 TS3 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 TS4 0 dc {vdd*floor(code/16)}
+rt0 TS0 T0 1k
+rt1 TS1 T1 1k
+rt2 TS2 T2 1k
+rt3 TS3 T3 1k
+rt4 TS4 T4 1k
+
+* DUT AND ADC LOAD
+xtop VDD 0 IN IBIAS T0 T1 T2 T3 T4 OUT kolgmc_top
+rload OUT OUTL 500
+cload OUTL 0 1p

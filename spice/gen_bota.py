@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Types out kolgmc_bota.spice (G, 5 slices) and kolgmc_bota1.spice (G1, 7 slices) from one slice."""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def mos(name, drain, gate, source, bulk, model, width, length, note):
+    junction = f"ad={0.6 * width:.4g} as={0.6 * width:.4g} pd={2 * (width + 0.6):.4g} ps={2 * (width + 0.6):.4g}"
+    return f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} {junction} $ {note}"
+
+
+def shared():
+    return [
+        "* INPUT FOLLOWERS",
+        mos("xm9", "VDD", "INP", "VX", "VX", NFET, 15, 4, "one unit of M11, bulk to source, Vov = 2(VC - VT)"),
+        mos("xm12", "VDD", "INN", "VY", "VY", NFET, 15, 4, "one unit of M11, bulk to source"),
+        mos("xm10", "VX", "NLS", "VSS", "VSS", NFET, 42, 2, "copy of the NLS diode, Vov about 0.17 V for VX headroom"),
+        mos("xm13", "VY", "NLS", "VSS", "VSS", NFET, 42, 2, "copy of the NLS diode"),
+        "",
+        "* V_S GENERATOR",
+        mos("xm22", "PT", "NLS", "VSS", "VSS", NFET, 42, 2, "I11 into the tail diode, so the loop tracks the code"),
+        mos("xm20", "PT", "PT", "VDD", "VDD", PFET, 8, 2, "tail reference diode"),
+        mos("xm23", "T1", "PT", "VDD", "VDD", PFET, 8, 2, "tail of the VX pair, I11"),
+        mos("xm24", "T2", "PT", "VDD", "VDD", PFET, 8, 2, "tail of the VY pair, I11"),
+        mos("xm15", "Y", "VX", "T1", "T1", PFET, 10, 1, "own n-well at the tail, Vov about 0.28 V"),
+        mos("xmfb17", "DM", "VS", "T1", "T1", PFET, 10, 1, "feedback side, matched to xm15"),
+        mos("xmfb16", "DM", "VS", "T2", "T2", PFET, 10, 1, "feedback side, matched to xm18"),
+        mos("xm18", "Y", "VY", "T2", "T2", PFET, 10, 1, "own n-well at the tail"),
+        mos("xm19", "DM", "DM", "VSS", "VSS", NFET, 6, 1, "mirror diode, VGS near the sink's"),
+        mos("xm21", "Y", "DM", "VSS", "VSS", NFET, 6, 1, "mirror output, drives the sink gates"),
+        "xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller capacitor of the V_S loop, bottom plate on the low-impedance VS",
+        "",
+        "* MIRROR CASCODE BIAS",
+        mos("xm25", "PC", "NLS", "VSS", "VSS", NFET, 42, 2, "I11 sets PC, so the cascode tracks the code"),
+        mos("xm26", "PC", "PC", "VDD", "VDD", PFET, 4, 2, "VDD - PC = VT + 2.4 Vov of the mirror at every code"),
+    ]
+
+
+def slice_lines(index):
+    tag = f"_s{index}"
+    return [
+        f"* SLICE {index}",
+        mos("xq1" + tag, "D1", "INP", "VS", "VS", NFET, 3, 4, "quad unit, L 4 um for flicker and go"),
+        mos("xq2" + tag, "OUTP", "INN", "VS", "VS", NFET, 3, 4, "quad unit"),
+        mos("xq3" + tag, "OUTN", "INP", "VS", "VS", NFET, 3, 4, "quad unit"),
+        mos("xq4" + tag, "D4", "INN", "VS", "VS", NFET, 3, 4, "quad unit"),
+        mos("xm5" + tag, "S5", "D1", "VDD", "VDD", PFET, 5, 1, "mirror unit, Vov about 0.25 V"),
+        mos("xm5c" + tag, "D1", "PC", "S5", "VDD", PFET, 5, 1, "input cascode, equal VSD on both sides"),
+        mos("xm6" + tag, "S6", "D1", "VDD", "VDD", PFET, 5, 1, "mirror unit"),
+        mos("xm6c" + tag, "OUTP", "PC", "S6", "VDD", PFET, 5, 1, "output cascode"),
+        mos("xm7" + tag, "S7", "D4", "VDD", "VDD", PFET, 5, 1, "mirror unit"),
+        mos("xm7c" + tag, "D4", "PC", "S7", "VDD", PFET, 5, 1, "input cascode"),
+        mos("xm8" + tag, "S8", "D4", "VDD", "VDD", PFET, 5, 1, "mirror unit"),
+        mos("xm8c" + tag, "OUTN", "PC", "S8", "VDD", PFET, 5, 1, "output cascode"),
+        mos("xsink" + tag, "VS", "Y", "VSS", "VSS", NFET, 12, 1, "sinks the quad current, Vov about 0.2 V"),
+    ]
+
+
+def write(name, slices, role):
+    lines = [
+        f"* Typed out by spice/gen_bota.py; edit the script, not this file. {role}, {slices} unit slices.",
+        f".subckt {name} VDD VSS INP INN OUTP OUTN NLS",
+        *shared(),
+        "",
+    ]
+    for index in range(1, slices + 1):
+        lines += slice_lines(index) + [""]
+    lines.append(f".ends {name}")
+    (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+
+write("kolgmc_bota", 5, "G")
+write("kolgmc_bota1", 7, "G1 = 7/5 G")

@@ -1,0 +1,101 @@
+* Typed out by spice/gen_bota.py; edit the script, not this file. G, 5 unit slices.
+.subckt kolgmc_bota VDD VSS INP INN OUTP OUTN NLS
+* INPUT FOLLOWERS
+xm9 VDD INP VX VX sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2 $ one unit of M11, bulk to source, Vov = 2(VC - VT)
+xm12 VDD INN VY VY sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2 $ one unit of M11, bulk to source
+xm10 VX NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ copy of the NLS diode, Vov about 0.17 V for VX headroom
+xm13 VY NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ copy of the NLS diode
+
+* V_S GENERATOR
+xm22 PT NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ I11 into the tail diode, so the loop tracks the code
+xm20 PT PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ tail reference diode
+xm23 T1 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ tail of the VX pair, I11
+xm24 T2 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ tail of the VY pair, I11
+xm15 Y VX T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well at the tail, Vov about 0.28 V
+xmfb17 DM VS T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2 $ feedback side, matched to xm15
+xmfb16 DM VS T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2 $ feedback side, matched to xm18
+xm18 Y VY T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well at the tail
+xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ mirror diode, VGS near the sink's
+xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ mirror output, drives the sink gates
+xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller capacitor of the V_S loop, bottom plate on the low-impedance VS
+
+* MIRROR CASCODE BIAS
+xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ I11 sets PC, so the cascode tracks the code
+xm26 PC PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ VDD - PC = VT + 2.4 Vov of the mirror at every code
+
+* SLICE 1
+xq1_s1 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 4 um for flicker and go
+xq2_s1 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq3_s1 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq4_s1 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xm5_s1 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit, Vov about 0.25 V
+xm5c_s1 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
+xm6_s1 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm6c_s1 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xm7_s1 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm7c_s1 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
+xm8_s1 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm8c_s1 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xsink_s1 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ sinks the quad current, Vov about 0.2 V
+
+* SLICE 2
+xq1_s2 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 4 um for flicker and go
+xq2_s2 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq3_s2 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq4_s2 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xm5_s2 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit, Vov about 0.25 V
+xm5c_s2 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
+xm6_s2 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm6c_s2 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xm7_s2 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm7c_s2 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
+xm8_s2 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm8c_s2 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xsink_s2 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ sinks the quad current, Vov about 0.2 V
+
+* SLICE 3
+xq1_s3 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 4 um for flicker and go
+xq2_s3 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq3_s3 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq4_s3 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xm5_s3 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit, Vov about 0.25 V
+xm5c_s3 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
+xm6_s3 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm6c_s3 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xm7_s3 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm7c_s3 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
+xm8_s3 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm8c_s3 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xsink_s3 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ sinks the quad current, Vov about 0.2 V
+
+* SLICE 4
+xq1_s4 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 4 um for flicker and go
+xq2_s4 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq3_s4 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq4_s4 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xm5_s4 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit, Vov about 0.25 V
+xm5c_s4 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
+xm6_s4 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm6c_s4 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xm7_s4 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm7c_s4 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
+xm8_s4 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm8c_s4 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xsink_s4 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ sinks the quad current, Vov about 0.2 V
+
+* SLICE 5
+xq1_s5 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 4 um for flicker and go
+xq2_s5 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq3_s5 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xq4_s5 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
+xm5_s5 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit, Vov about 0.25 V
+xm5c_s5 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
+xm6_s5 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm6c_s5 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xm7_s5 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm7c_s5 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
+xm8_s5 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
+xm8c_s5 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
+xsink_s5 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ sinks the quad current, Vov about 0.2 V
+
+.ends kolgmc_bota

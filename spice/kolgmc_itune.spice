@@ -1,0 +1,14 @@
+.subckt kolgmc_itune VDD VSS VC NLS
+* M11
+xm11a PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2 $ four follower units, so Vov9 = 2(VC - VT)
+xm11b PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2
+xm11c PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2
+xm11d PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2
+
+* PMOS MIRROR
+xmpd PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ VSG up to 1.6 V at code 31 keeps M11 saturated
+xmpo NLS PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ 1:1 copy of I11
+
+* NLS DIODE
+xmnls NLS NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ reference of every follower sink, Vov about 0.17 V
+.ends kolgmc_itune

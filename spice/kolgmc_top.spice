@@ -1,0 +1,27 @@
+.subckt kolgmc_top VDD VSS IN IBIAS T0 T1 T2 T3 T4 OUT
+* BIAS AND TUNING
+xbias VDD VSS IBIAS NB PB kolgmc_bias
+xdac VDD VSS T0 T1 T2 T3 T4 VCRAW kolgmc_dac
+xvcbuf VDD VSS VCRAW VC PB kolgmc_vcbuf
+xitune VDD VSS VC NLS kolgmc_itune
+
+* LEVEL SHIFT
+xshin VDD VSS IN INS NB PB kolgmc_inshift
+xvcm VDD VSS VMID kolgmc_vcm
+xshcm VDD VSS VMID VCM NB PB kolgmc_inshift
+
+* FILTER AND BUFFER
+xbiquad VDD VSS INS VCM NLS A B kolgmc_biquad
+xoutbuf VDD VSS B OUT NB kolgmc_outbuf
+
+* WIRE LOADS
+cwnb NB VSS 100f $ estimate, bias lines run to every block
+cwpb PB VSS 100f $ estimate
+cwvcraw VCRAW VSS 20f $ estimate
+cwvc VC VSS 50f $ estimate
+cwnls NLS VSS 150f $ estimate
+cwins INS VSS 40f $ estimate
+cwvmid VMID VSS 20f $ estimate
+cwvcm VCM VSS 60f $ estimate
+cwout OUT VSS 50f $ estimate
+.ends kolgmc_top
