@@ -3,7 +3,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(out) vsig dec 20 10k 20.1meg 1
+noise v(out) vsig dec 20 10k 25meg 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2

@@ -9,7 +9,7 @@ def measure():
     netlist = spice.open_netlist(["kolgmc_bota", "kolgmc_bota1"], "vsloop_open")
     margins, crossings = {}, {}
     for code in dict.fromkeys((best, 0, 15, 31)):
-        spice.run("vsloop.sp", f"vsloop_{code}", {"code": code}, netlist=netlist)
+        spice.run("vsloop.sp", f"vsloop_{code}", {"code": code}, netlist=netlist, levels=spice.held_biquad())
         for stage in STAGES:
             margins[stage, code], crossings[stage, code] = phase_margin(*spice.loop_gain(f"vsloop_{stage}"))
     (stage, code), pm = worst(margins, "min")

@@ -3,6 +3,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alter @vsig[acmag] = 0
 foreach stage g1 g2 g3
   alter @v.xtop.xbiquad.xg1.vinj[acmag] = 0
   alter @v.xtop.xbiquad.xg2.vinj[acmag] = 0

@@ -37,7 +37,7 @@ def netlist_text():
     return Path(environment("SIGNOFF_NETLIST")).read_text()
 
 
-def run(deck, name, params=None, netlist=None, levels=True):
+def run(deck, name, params=None, netlist=None, levels=LEVELS):
     """Run benches/DECK with the header, the cells and the upper levels, in the run folder. Returns the log."""
     where = folder()
     header = environment("SIGNOFF_HEADER")
@@ -45,7 +45,7 @@ def run(deck, name, params=None, netlist=None, levels=True):
         netlist = environment("SIGNOFF_NETLIST")
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
     lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{path}"' for path in LEVELS] * levels
+    lines += [f'.include "{path}"' for path in levels]
     lines += [f'.include "{FIXTURE}"', body]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     path = where / f"{name}.sp"
@@ -113,6 +113,17 @@ def open_netlist(cells, name):
     path = folder() / f"{name}.spice"
     path.write_text(text)
     return path
+
+
+def held_biquad():
+    """The biquad with A and B held at AC ground by bench capacitors, so that a V_S loop is seen alone."""
+    text = LEVELS[0].read_text()
+    end = re.search(r"(?im)^\.ends kolgmc_biquad", text)
+    if not end:
+        raise SimulationError(f"{LEVELS[0]} has no .ends kolgmc_biquad")
+    path = folder() / "kolgmc_biquad_held.spice"
+    path.write_text(text[:end.start()] + "chold_a A VSS 1\nchold_b B VSS 1\n" + text[end.start():])
+    return [path, LEVELS[1]]
 
 
 def loop_gain(name):

@@ -2,8 +2,8 @@
 import math
 import os
 
-R0 = 0.0355  # tap 0 as a fraction of VDD - V_R
-R31 = 0.158  # tap 31 as a fraction of VDD - V_R
+R0 = 0.0326  # tap 0 as a fraction of VDD - V_R
+R31 = 0.185  # tap 31 as a fraction of VDD - V_R
 STRING_OHMS = 720e3  # V_R to VDD at 325 Ohm/sq, 4.7 uA at ff_cold
 
 TAPS = 32

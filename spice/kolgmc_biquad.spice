@@ -22,6 +22,9 @@ xcb6 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcb7 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcb8 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
+* NODE B TRIM
+xcbt B VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF for part of node A's extra device load, sized to centre Q over codes and corners
+
 * DUMMY LOADS
 xrd1t VDD DUM1 VSS sky130_fd_pr__res_high_po w=1.41 l=88 $ 20 kOhm over 29 kOhm, 12 kOhm Thevenin near the common mode
 xrd1b DUM1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=127

@@ -9,6 +9,7 @@ xitune VDD VSS VC NLS kolgmc_itune
 xshin VDD VSS IN INS NB PB kolgmc_inshift
 xvcm VDD VSS VMID kolgmc_vcm
 xshcm VDD VSS VMID VCM NB PB kolgmc_inshift
+xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF holds VCM against the quads' Cgs current, which lifted Q at the top codes
 
 * FILTER AND BUFFER
 xbiquad VDD VSS INS VCM NLS A B kolgmc_biquad

@@ -1,0 +1,26 @@
+CONFIG := signoff/kolgmc.toml
+PYTHON ?= python3
+
+.PHONY: all signoff test netlists headroom plots clean
+
+all: signoff
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+netlists:
+	$(PYTHON) spice/gen_bota.py
+	$(PYTHON) spice/gen_dac.py
+	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
+
+headroom:
+	for corner in tt ss_hot ss_cold; do signoff sim $(CONFIG) headroom --corner $$corner --samples 0 || exit 1; done
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

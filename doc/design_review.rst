@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by hand calculation at the worst corners. Each fault below
+was shown with a failing case, fixed in the plan, and is covered by a row or a run. A second reading of the
+plan added cases R1 and R2. The last column names what covers each case in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss_hot and 3.0 V, B at its trough pulls G3's level-shifted input below VSS when the common mode
+       sits at VDD/2, so THD reaches -30 to -36 dB and V_S sits within 60 mV of VSS.
+     - Blocks thd
+     - The internal common mode moves to VDD/2 + D through kolgmc_inshift (NMOS then PMOS follower, bulk to
+       source) on IN and on the VDD/2 reference. Lowest VX and V_S must stay at 0.15 V or more.
+     - headroom bench at ss_hot and ss_cold; thd at every corner
+   * - DR2
+     - At ff_cold code 0 lands near 9.7 MHz, and a replica of M11's size at 5 to 20 uA puts V_R 0.26 to
+       0.52 V above VT, which shrinks the span.
+     - Blocks trim_span_low
+     - Wider code map, two spare codes at each end, V_R within 30 mV of VT, vcbuf offset budgeted with V_R.
+       The first cut showed that a 30x replica at 5 uA sits 60 to 130 mV below VT, so the replica is 10 M11
+       units instead (see the design notes).
+     - trim_span_low, trim_span_high and fo_trimmed at every corner; trim prints best_code
+   * - DR3
+     - With plain mirrors and L = 1 um, output conductance costs 3 to 7 % of Q at code 31 at ff_cold.
+     - Can block q_low
+     - Cascoded mirror outputs with a cascode bias that tracks the code, quad devices of L = 4 um.
+     - q_low and q_high over all 32 codes at every corner
+   * - DR4
+     - Small matched devices and sinks near weak inversion give 8 to 10 % of Q at 3 sigma.
+     - Can block q_low_mismatch and q_high_mismatch
+     - One M11 for all three transconductors, follower sinks in strong inversion, matched NMOS of 60 um2
+       or more.
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt)
+   * - DR5
+     - Quad devices of L = 1 um alone give about 300 uVrms of flicker noise at OUT.
+     - Blocks noise
+     - Quad devices of L = 4 um, large followers in kolgmc_inshift.
+     - noise at every corner, with the flicker share printed
+   * - DR6
+     - The levels table used VT 60 to 70 mV low, which left the vcbuf tail 0.12 to 0.23 V at ss_cold and
+       code 31.
+     - Degrades vcbuf_pm
+     - Levels rebuilt from simulation. M11 is four follower units, so VC - VT is half the quad overdrive and
+       VC stays near 1.3 V or below.
+     - vcbuf_pm at codes 0, 15 and 31 at every corner; operating-point table in doc/operating_points.rst
+   * - DR7
+     - A V_S loop of 60 MHz unity gain adds about -38 dB of HD2 in G3 at ff_cold.
+     - Degrades thd
+     - V_S loop unity-gain frequency of 100 MHz or more at the best code.
+     - vs_loop_pm; vsloop prints ugf_best_mhz (86 MHz at tt in the first cut, below the target); thd at
+       ff_cold
+   * - R1
+     - The V_S loop was judged only at the best code, but its second pole follows the code, so a loop that
+       passes there can have about 26 degrees at code 0.
+     - Can hide an unstable loop
+     - The V_S generator's tails and the mirror cascode bias are copies of I11, so the loop's unity-gain
+       frequency moves with the code. vsloop takes the worst of the three transconductors at the best
+       code and at codes 0, 15 and 31.
+     - vs_loop_pm
+   * - R2
+     - The tuning spread is 3.3x rather than 2.9x, which uses up the spare codes at ff_cold.
+     - Blocks trim_span_low
+     - The first cut measured 3.7x. The code map is widened to about 4.3 to 20 MHz at tt, which keeps two
+       spare codes at each corner at the cost of 5.1 % steps.
+     - trim rows at every corner
