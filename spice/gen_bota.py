@@ -36,7 +36,7 @@ def shared():
         "",
         "* MIRROR CASCODE BIAS",
         mos("xm25", "PC", "NLS", "VSS", "VSS", NFET, 42, 2, "I11 sets PC, so the cascode tracks the code"),
-        mos("xm26", "PC", "PC", "VDD", "VDD", PFET, 4, 2, "VDD - PC = VT + 2.4 Vov of the mirror at every code"),
+        mos("xm26", "PC", "PC", "VDD", "VDD", PFET, 6, 2, "VDD - PC near VT + 2.2 Vov of the mirror, up to 2.2 V of output swing at 3.0 V"),
     ]
 
 

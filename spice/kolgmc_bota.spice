@@ -21,7 +21,7 @@ xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller capacitor of the V_S loop
 
 * MIRROR CASCODE BIAS
 xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ I11 sets PC, so the cascode tracks the code
-xm26 PC PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ VDD - PC = VT + 2.4 Vov of the mirror at every code
+xm26 PC PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ VDD - PC near VT + 2.2 Vov of the mirror, up to 2.2 V of output swing at 3.0 V
 
 * SLICE 1
 xq1_s1 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 4 um for flicker and go

@@ -1,0 +1,69 @@
+# kolgmc
+
+kolgmc is a tunable 10 MHz second-order gm-C lowpass for SKY130's 5 V devices (nfet/pfet_g5v0d10v5). It is
+the channel-select and anti-alias filter in front of a receiver's baseband ADC. It runs from 3.0 to 3.6 V over
+-40 to 85 C, takes a single-ended input at mid-rail through 1 kOhm, a 10 uA bench bias current and a 5-bit fo
+trim code, and drives the ADC's sampling network (500 Ohm in series with 1 pF) through a source follower.
+
+The filter is a biquad of three balanced-output transconductors (BOTAs) and two grounded 2 pF MIM
+capacitors. Each BOTA linearises a saturated NMOS quad by driving its common source with a generated V_S that
+tracks the input sum, so that its transconductance is G = 2 K1 (VC - VT). All three share one tuning voltage
+VC, so Q = G/G1 is set by a device ratio (G1 is 7 slices against G's 5) and does not move with the code.
+
+```
+ T[4:0] --> dac --VCRAW--> vcbuf --VC--> itune --NLS--> follower sinks of G1, G2, G3
+ IBIAS  --> bias --> NB, PB to vcbuf, inshift, outbuf
+ vcm (VDD/2) --> inshift --VCM (8 pF)--> V2 of G2 and G3
+
+ IN --1k--> inshift --INS--> G1 (V1 = INS, V2 = A) --OUTP--> A --+-- C1 to VSS
+                                                                  +--> G2 (V1 = A, V2 = VCM) --OUTP--> B --+-- C2 to VSS
+                                                    A <--OUTN-- G3 (V1 = B, V2 = VCM) <--------------------+
+                                                                                                           +--> outbuf --> OUT
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| port | level |
+|---|---|
+| VDD, VSS | 3.0 to 3.6 V |
+| IN | VDD/2 plus signal, through 1 kOhm |
+| IBIAS | 10 uA into the pin |
+| T0 to T4 | 0 or VDD, static; T4 is the MSB, code 0 is the lowest fo |
+| OUT | about 0.9 V DC at 3.3 V plus signal, into 500 Ohm and 1 pF |
+
+## Running it
+
+The main job is the sign-off run over every corner and the mismatch samples (about 10 minutes on 8 cores):
+
+    make signoff
+
+The tests of the measurement code, and the check that the generated netlists match their scripts:
+
+    make test
+
+`.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in signoff/, and
+prints signoff/pending. `make headroom` runs the headroom bench at tt, ss_hot and ss_cold, and `make plots`
+redraws the datasheet plots from the last sign-off run.
+
+## Tools
+
+The project needs `signoff`, the machine's sign-off command, which judges the benches against the
+specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the list in signoff/pending, which CI prints. It also needs ngspice 45 with
+the SKY130 kit under $PDK_ROOT, GNU make, and Python 3 with numpy, scipy, matplotlib and pytest, which
+`.ci/run` installs from requirements.txt into build/venv.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a file; kolgmc_bota, kolgmc_bota1 and kolgmc_dac are typed out by gen_bota.py and gen_dac.py |
+| benches/ | the ngspice decks, the testbench fixture around kolgmc_top, and the Python bench scripts |
+| kolgmc/ | measurement code (measure.py) and the ngspice runner (spice.py) |
+| tests/ | pytest tests of the measurement code; inputs in tests/cases/ |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | datasheet, design review, design notes, operating points, run times and plots |
