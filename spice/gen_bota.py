@@ -32,7 +32,7 @@ def shared():
         mos("xm18", "Y", "VY", "T2", "T2", PFET, 10, 1, "own n-well at the tail"),
         mos("xm19", "DM", "DM", "VSS", "VSS", NFET, 6, 1, "mirror diode, VGS near the sink's"),
         mos("xm21", "Y", "DM", "VSS", "VSS", NFET, 6, 1, "mirror output, drives the sink gates"),
-        "xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller capacitor of the V_S loop, bottom plate on the low-impedance VS",
+        "xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF Miller capacitor, V_S loop near 100 MHz at the best code; bottom plate on the low-impedance VS",
         "",
         "* MIRROR CASCODE BIAS",
         mos("xm25", "PC", "NLS", "VSS", "VSS", NFET, 42, 2, "I11 sets PC, so the cascode tracks the code"),

@@ -17,7 +17,7 @@ xmfb16 DM VS T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21
 xm18 Y VY T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well at the tail
 xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ mirror diode, VGS near the sink's
 xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ mirror output, drives the sink gates
-xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller capacitor of the V_S loop, bottom plate on the low-impedance VS
+xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF Miller capacitor, V_S loop near 100 MHz at the best code; bottom plate on the low-impedance VS
 
 * MIRROR CASCODE BIAS
 xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ I11 sets PC, so the cascode tracks the code
