@@ -17,7 +17,7 @@ netlists:
 	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
 
 headroom:
-	for corner in tt ss_hot ss_cold; do signoff sim $(CONFIG) headroom --corner $$corner --samples 0 || exit 1; done
+	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold --samples 0 --out build/signoff/headroom
 
 plots:
 	$(PYTHON) doc/plots.py

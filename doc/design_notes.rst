@@ -74,3 +74,38 @@ Noise of the DAC switches
 In .noise the kit gives the fully-on NMOS of the DAC's inverters (VDS = 0) an undefined noise value. Their
 outputs only drive transmission-gate gates and carry no signal to OUT. The noise bench counts such devices
 inside the DAC, leaves them out, and fails on an undefined or negative contribution anywhere else.
+
+Output cascode out of headroom at ss_hot
+----------------------------------------
+
+THD at ss_hot was -38.0 dB against the -38 dB limit, almost all HD2. The headroom bench (B swept +-0.3 V at
+the best code, 28 or 29) showed G2's output cascode 0.39 V into triode at the top of B, and G3's follower sink
+0.03 V short at the bottom. The cascode bias diode carries a copy of I11, and at the high codes that ss_hot
+needs its VSG grew so far that PC left too little room above the output. Its W/L went from 2 to 3 (w = 6 um,
+l = 2 um), which gives -39.1 dB. Wider follower sinks (w = 60 um) gained another 0.6 dB, but they raised Q at
+ff_cold's top codes to 0.795, so they were not kept.
+
+Q over mismatch at code 0
+-------------------------
+
+In the 30-seed run at tt, 4 or 5 seeds put the highest Q above 0.7777 (worst 0.794), always at the lowest
+codes, where the quad overdrive is only about 0.18 V. With mismatch switched off group by group (6 seeds,
+codes 0 and 18), the V_S generator gives 3.0 % of Q at code 0, the PMOS mirrors 2.7 %, the followers and their
+sinks 1.0 %, the quad 0.55 % and everything else 0.6 %. The V_S amplifier's offset shifts the quad overdrive
+directly, so its share grows as the overdrive falls.
+
+- Attempt 1: V_S pairs at w = 20 um, l = 2 um and their NMOS mirror at w = 12 um, l = 2 um. Q at code 0
+  spread 2.9 % over 8 seeds, and the larger gates on V_S slowed the loop, which raised Q at ff_cold's top
+  codes to 0.800.
+- Attempt 2: as attempt 1, with mirror units of w = 7 um, l = 1.4 um. Q at ff_cold's top codes went to 0.854.
+
+Neither was kept. Q at the top codes at ff_cold (30 to 37 MHz) is the binding side, and any delay added to
+the transconductors moves it past its limit. The row stays open until the mirrors and the V_S generator are
+reworked together with that margin.
+
+V_S loop below 100 MHz
+----------------------
+
+With a 200 fF Miller capacitor the V_S loop crossed unity at 86 MHz at the tt best code, below the 100 MHz
+that DR7 asks for. At 150 fF it reaches 107 MHz at tt, 97 MHz at ff_cold and 91 MHz at ss_hot, with at least
+53 degrees of margin. The faster loop also lowered Q at ff_cold's top codes from 0.775 to 0.764.

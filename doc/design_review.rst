@@ -51,7 +51,7 @@ plan added cases R1 and R2. The last column names what covers each case in this 
      - Degrades vcbuf_pm
      - Levels rebuilt from simulation. M11 is four follower units, so VC - VT is half the quad overdrive and
        VC stays near 1.3 V or below.
-     - vcbuf_pm at codes 0, 15 and 31 at every corner; operating-point table in doc/operating_points.rst
+     - vcbuf_pm at codes 0, 15 and 31 at every corner; operating-point table in the Operating points note
    * - DR7
      - A V_S loop of 60 MHz unity gain adds about -38 dB of HD2 in G3 at ff_cold.
      - Degrades thd
