@@ -104,7 +104,6 @@ def open_loop(text, cell, net):
     return text[:head.end()] + body + f"vinj {net} {gates.pop()} dc 0 ac 0\n" + text[end.start():]
 
 
-
 def open_netlist(cells, name):
     """Write the cells' netlist with each listed cell's loop opened, for the loop-gain decks."""
     text = netlist_text()
