@@ -3,7 +3,7 @@ kolgmc datasheet
 
 kolgmc is a second-order gm-C lowpass whose -3 dB frequency is trimmed to 10 MHz by a 5-bit code. It is built
 on SKY130's 5 V devices and runs from 3.0 to 3.6 V over -40 to 85 C. Every figure below comes from the
-sign-off run on commit d3d2fd4, simulated on the schematic with the kit's models, junction areas and
+sign-off run that CI made on commit 25afa1f (circuits of commit d3d2fd4), simulated on the schematic with the kit's models, junction areas and
 estimated wire loads, unless its line says otherwise. No figure comes from the model or from an extracted
 layout yet, since neither exists.
 

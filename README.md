@@ -23,10 +23,11 @@ VC, so Q = G/G1 is set by a device ratio (G1 is 7 slices against G's 5) and does
 
 ## Results
 
-All figures come from the sign-off run on commit d3d2fd4 (`signoff run signoff/kolgmc.toml`), simulated on
-the schematic with junction areas and estimated wire loads. No layout is drawn yet. The verdict of that run
-was SIGNOFF FAIL only because q_high_mismatch was not yet on the pending list. It is now listed there, with
-model_fo, whose model is not built.
+All figures come from the sign-off run (`signoff run signoff/kolgmc.toml`) that `.ci/run` made on a clean
+clone of commit 25afa1f, simulated on the schematic with junction areas and estimated wire loads. The circuits
+are those of commit d3d2fd4, whose own run gave the same figures. No layout is drawn yet. The run ended in
+SIGNOFF OPEN: the two rows that fail, q_high_mismatch and model_fo (whose model is not built), are on the
+pending list.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
