@@ -56,8 +56,8 @@ plan added cases R1 and R2. The last column names what covers each case in this 
      - A V_S loop of 60 MHz unity gain adds about -38 dB of HD2 in G3 at ff_cold.
      - Degrades thd
      - V_S loop unity-gain frequency of 100 MHz or more at the best code.
-     - vs_loop_pm; vsloop prints ugf_best_mhz (86 MHz at tt in the first cut, below the target); thd at
-       ff_cold
+     - vs_loop_pm; vsloop prints ugf_best_mhz (107, 91, 106 and 97 MHz at tt, ss_hot, ss_cold and ff_cold,
+       so still open at two corners); thd at ff_cold
    * - R1
      - The V_S loop was judged only at the best code, but its second pole follows the code, so a loop that
        passes there can have about 26 degrees at code 0.
@@ -69,6 +69,6 @@ plan added cases R1 and R2. The last column names what covers each case in this 
    * - R2
      - The tuning spread is 3.3x rather than 2.9x, which uses up the spare codes at ff_cold.
      - Blocks trim_span_low
-     - The first cut measured 3.7x. The code map is widened to about 4.3 to 20 MHz at tt, which keeps two
+     - The first cut measured 3.7x. The code map is widened to about 4.2 to 20.2 MHz at tt, which keeps two
        spare codes at each corner at the cost of 5.1 % steps.
-     - trim rows at every corner
+     - trim rows at every corner; fo_trimmed_mismatch_ends (5 seeds each at ff_cold and ss_hot)
