@@ -14,7 +14,8 @@ test: netlists
 netlists:
 	$(PYTHON) spice/gen_bota.py
 	$(PYTHON) spice/gen_dac.py
-	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
+	$(PYTHON) benches/gen_headroom.py
+	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice benches/headroom.sp
 
 headroom:
 	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold --samples 0 --out build/signoff/headroom

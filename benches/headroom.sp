@@ -1,4 +1,5 @@
 * kolgmc headroom: IN swept by +-0.3 V about mid-rail at the best code
+* Typed out by benches/gen_headroom.py; edit the script, not this file.
 .control
 set num_threads=1
 set wr_singlescale

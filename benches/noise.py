@@ -24,7 +24,8 @@ def measure():
     sources = [(name, value) for name, value in sources if name.split(".msky130")[0] not in switches]
     if invalid := [name for name, value in sources if not value >= 0]:
         raise MeasureError(f"noise: {invalid[0]} has a negative or undefined contribution")
-    leaves = [(name, value) for name, value in sources if not any(other.startswith((name + ".", name + "_")) for other, _ in sources)]
+    parents = {name[:end] for name, _ in sources for end, char in enumerate(name) if char in "._"}
+    leaves = [(name, value) for name, value in sources if name not in parents]
     flicker = sum(value ** 2 for name, value in leaves if FLICKER.search(name))
     power = sum(value ** 2 for _, value in leaves)
     print_figures({"vn_uvrms": total * 1e6, "flicker_share_pct": 100 * flicker / power,

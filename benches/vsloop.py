@@ -7,9 +7,10 @@ STAGES = ("g1", "g2", "g3")
 def measure():
     best, _ = spice.best_code(spice.code_responses())
     netlist = spice.open_netlist(["kolgmc_bota", "kolgmc_bota1"], "vsloop_open")
+    levels = spice.held_biquad()
     margins, crossings = {}, {}
     for code in dict.fromkeys((best, 0, 15, 31)):
-        spice.run("vsloop.sp", f"vsloop_{code}", {"code": code}, netlist=netlist, levels=spice.held_biquad())
+        spice.run("vsloop.sp", f"vsloop_{code}", {"code": code}, netlist=netlist, levels=levels)
         for stage in STAGES:
             margins[stage, code], crossings[stage, code] = phase_margin(*spice.loop_gain(f"vsloop_{stage}"))
     (stage, code), pm = worst(margins, "min")

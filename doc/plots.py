@@ -25,11 +25,11 @@ def responses(corner):
 
 def main():
     data = {corner: responses(corner) for corner in CORNERS}
+    fo = {corner: np.array([f3db(freq, h) for freq, h in curves]) for corner, curves in data.items()}
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner, curves in data.items():
-        fo = [f3db(freq, h) for freq, h in curves]
-        q = [fit_lowpass2(freq, h, value / 10, value * 2)[1] for (freq, h), value in zip(curves, fo)]
-        top.semilogy(range(32), np.array(fo) / 1e6, marker=".", label=corner)
+        q = [fit_lowpass2(freq, h, value / 10, value * 2)[1] for (freq, h), value in zip(curves, fo[corner])]
+        top.semilogy(range(32), fo[corner] / 1e6, marker=".", label=corner)
         bottom.plot(range(32), q, marker=".", label=corner)
     top.axhspan(9.7, 10.3, color="0.85")
     top.set_ylabel("-3 dB frequency (MHz)")
@@ -45,8 +45,7 @@ def main():
 
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner, curves in data.items():
-        fo = [f3db(freq, h) for freq, h in curves]
-        best = int(np.argmin(np.abs(np.array(fo) - 10e6)))
+        best = int(np.argmin(np.abs(fo[corner] - 10e6)))
         freq, h = curves[best]
         gain = 20 * np.log10(np.abs(h) / np.abs(h[np.argmin(np.abs(freq - 100e3))]))
         axis.semilogx(freq, gain, label=f"{corner}, code {best}")

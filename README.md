@@ -91,7 +91,7 @@ the SKY130 kit under $PDK_ROOT, GNU make, and Python 3 with numpy, scipy, matplo
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file; kolgmc_bota, kolgmc_bota1 and kolgmc_dac are typed out by gen_bota.py and gen_dac.py |
-| benches/ | the ngspice decks, the testbench fixture around kolgmc_top, and the Python bench scripts |
+| benches/ | the ngspice decks, the testbench fixture around kolgmc_top, and the Python bench scripts; headroom.sp is typed out by gen_headroom.py |
 | kolgmc/ | measurement code (measure.py) and the ngspice runner (spice.py) |
 | tests/ | pytest tests of the measurement code; inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
