@@ -1,27 +1,55 @@
 CONFIG := signoff/kolgmc.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
-.PHONY: all signoff test netlists headroom plots clean
+# The benches are started by signoff as python3, so the environment goes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all signoff test netlists headroom probe crossings plots layout picture clean
 
 all: signoff
 
-signoff: netlists
+$(VENV)/ready: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+signoff: $(VENV)/ready netlists
 	signoff run $(CONFIG)
 
-test: netlists
+test: $(VENV)/ready netlists
 	$(PYTHON) -m pytest -q tests
 
-netlists:
+netlists: $(VENV)/ready
 	$(PYTHON) spice/gen_bota.py
 	$(PYTHON) spice/gen_dac.py
-	$(PYTHON) benches/gen_headroom.py
-	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice benches/headroom.sp
+	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
 
-headroom:
-	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold --samples 0 --out build/signoff/headroom
+headroom: $(VENV)/ready netlists
+	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out build/signoff/headroom
 
-plots:
+# fo against the tap ratio at every corner, on a copy of the project with the probe string in the DAC
+probe: $(VENV)/ready netlists
+	rm -rf build/probe build/probe_runs
+	mkdir -p build/probe
+	git ls-files -z | xargs -0 cp --parents -t build/probe
+	if [ -d build/layout ]; then mkdir -p build/probe/build && cp -r build/layout build/probe/build/; fi
+	$(PYTHON) spice/gen_dac.py --probe build/probe/spice/kolgmc_dac.spice
+	cd build/probe && signoff sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out ../probe_runs
+	$(PYTHON) spice/gen_dac.py --read build/probe_runs
+
+crossings: $(VENV)/ready netlists
+	signoff run crossings/kolgmc_crossings.toml
+
+plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/kolgmc_biquad.tcl < /dev/null
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/kolgmc_biquad.gds doc/layout.png
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vt4 dc = vd*floor($code/16)
   ac dec 40 10k 200meg
   wrdata ac_{$code}.txt v(out)
+  wrdata nodes_{$code}.txt v(xtop.b) v(xtop.ins) v(in)
   destroy all
 end
 .endc

@@ -4,13 +4,27 @@ from kolgmc.measure import phase_margin, print_figures, worst
 STAGES = ("g1", "g2", "g3")
 
 
+def deck():
+    """Loop gain of one transconductor at a time, the other two injections off."""
+    nodes = {stage: spice.loop_nodes(stage) for stage in STAGES}
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alter @vsig[acmag] = 0"]
+    for stage in STAGES:
+        lines += [f"alter @{nodes[other][2].replace('xtop.', 'v.xtop.', 1)}[acmag] = {int(other == stage)}" for other in STAGES]
+        lines += ["ac dec 20 10k 2g",
+                  f"wrdata vsloop_{stage}_ret.txt v({nodes[stage][0]})",
+                  f"wrdata vsloop_{stage}_inj.txt v({nodes[stage][1]})",
+                  "destroy all"]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
 def measure():
     best, _ = spice.best_code(spice.code_responses())
-    netlist = spice.open_netlist(["kolgmc_bota", "kolgmc_bota1"], "vsloop_open")
-    levels = spice.held_biquad()
+    netlist = spice.open_vs_loops(STAGES, "vsloop_open")
+    levels = spice.held_levels()
+    body = deck()
     margins, crossings = {}, {}
     for code in dict.fromkeys((best, 0, 15, 31)):
-        spice.run("vsloop.sp", f"vsloop_{code}", {"code": code}, netlist=netlist, levels=levels)
+        spice.run(None, f"vsloop_{code}", {"code": code}, netlist=netlist, levels=levels, body=body)
         for stage in STAGES:
             margins[stage, code], crossings[stage, code] = phase_margin(*spice.loop_gain(f"vsloop_{stage}"))
     (stage, code), pm = worst(margins, "min")

@@ -109,3 +109,128 @@ V_S loop below 100 MHz
 With a 200 fF Miller capacitor the V_S loop crossed unity at 86 MHz at the tt best code, below the 100 MHz
 that DR7 asks for. At 150 fF it reaches 107 MHz at tt, 97 MHz at ff_cold and 91 MHz at ss_hot, with at least
 53 degrees of margin. The faster loop also lowered Q at ff_cold's top codes from 0.775 to 0.764.
+
+Second revision: bias, headroom and the code map
+================================================
+
+The notes below come from bringing the circuit through the five corners of the limits (tt, ss_hot, ss_cold,
+ff_cold, fs_hot). Each figure is from ``signoff sim`` of one bench at one corner on the schematic, with the
+estimated well junctions and wire loads, unless a note says otherwise.
+
+The kit's parasitic diode cards break the current balance
+---------------------------------------------------------
+
+With estimated well junctions on the followers' p-wells (``sky130_fd_pr__model__parasitic__diode_pw2dn``),
+a follower carrying 6.4 uA reported 15 uA at tt, and fo at code 0 rose from 4.2 to 10 MHz. The card's series
+resistance is 900e-12 Ohm divided by the area, so at an area in um2 it is a conductance of about 1e11 S inside
+the diode. A single rounding step of the node voltage then reads as tens of uA, and the solver accepts the
+result. A 0 V source in series hid the fault, which showed that the junction itself carried only pA. The
+pw2nd diode card has the same term.
+
+We now use local cards that carry the kit's junction terms (cj, mj, pb, cjsw and their temperature
+coefficients, with the kit's corner parameters) and leave out rs, ik and bv. At 1000 um2 and 1.5 V the card
+gives 0.284 pF, the same as the kit's card, and the follower's current balances to 1 nA.
+
+fs_hot starves the NMOS stack
+-----------------------------
+
+The kit's fs corner for the 5 V devices has the slow NMOS (vth0 +45 mV, u0 -5 %) and the fast PMOS. At fs_hot
+the level shift D fell to 0.16 V, the NMOS followers needed the largest VGS of any corner, and the quad sinks
+and follower sinks sat 0.13 to 0.15 V in triode over the THD swing. THD was -36.1 dB and fo folded over at the
+top codes. The PMOS side had about 0.5 V to spare there.
+
+The fix moves the common mode and thins the NMOS stack:
+
+- The inshift PMOS follower runs at about three times the first cut's density, which lifts D by about 0.17 V.
+- The NLS line runs at twice the W/L (every copy and the itune diode 84/2), which cuts the follower sinks'
+  Vdsat to about 0.3 of the follower overdrive.
+- The quad sinks grew from 12/1 to 40/1 per slice, and the V_S tails from 8/2 to 16/2.
+
+THD at fs_hot is now -50 dB or better at the best code.
+
+Cascode bias from a replica
+---------------------------
+
+The first cut biased PC from one diode at 8.3 times a mirror unit's density, which put 1.9 V between VDD and
+PC at fs_hot and drove the output cascodes into triode. PC now comes from a replica branch at one quad unit's
+current: a cascode unit (xm26) under a narrow mirror unit in triode (xm27), both gated by PC. This is the
+low-voltage cascode bias. It holds the mirror's VSD at a set multiple of its own Vdsat at every code and
+corner, and it tracks the cascode's body effect.
+
+With xm27 at a quarter of a unit the mirror sat at 1.27 Vdsat, and THD at ss_cold fell to -37.7 dB, almost
+all HD2. Swapping back to the first cut's diode gave -41.1 dB with everything else kept. So close to the
+triode edge, the two sides of each mirror see slightly different VSD with the signal, and the copy goes
+nonlinear. At a sixth of a unit the mirror sits near 1.65 Vdsat, and THD at ff_cold went from -38.0 to
+-41.0 dB.
+
+Quad length against the two end corners
+---------------------------------------
+
+At L = 3 um the quad needed less overdrive, which helped fs_hot, but at ff_cold the overdrive at the best code
+fell to about 0.15 V and THD was -35.3 dB (HD2 -35.7 dB). At L = 4 um ff_cold gave -46.9 dB, but fs_hot could
+no longer reach 10.3 MHz before its sinks left saturation. L = 3.5 um is the compromise. The kit's models give
+the same current per W/L at 3.5 and 4 um within 1 %, so the VTs of the quad and its followers still cancel.
+
+A faster V_S loop did not fix HD2 at the cold corners
+-----------------------------------------------------
+
+A 100 fF Miller capacitor raised the V_S loop's unity-gain frequency, but the margin fell to 39 degrees at
+ff_cold code 15, and THD at the cold corners moved by less than 0.5 dB. The cause there was the mirror bias
+above. The Miller capacitor stays at 150 fF. The loop's unity-gain frequency at the best code is 45 to
+75 MHz, below the 100 MHz target of DR7. The larger V_S pairs and the junction on V_S cost that speed, and
+THD holds at every corner without it.
+
+Top codes fold over at the hot corners
+--------------------------------------
+
+At fs_hot and ss_hot, fo rises with the tap ratio until the quad sinks reach the edge of saturation. Then it
+jumps by 15 to 30 % in one code, Q climbs to 0.8 to 0.9, and fo falls again. These codes ask for more
+overdrive than a 3.0 V supply can hold. The map therefore stops below that point.
+
+Taps placed on measured curves
+------------------------------
+
+The spread at a fixed code is 3.7 to 4.1 times between ff_cold and the hot corners. With taps that give equal
+steps at tt, the hot corners' steps reached 7.3 %, because their fo curves are steeper at the top. The taps
+are now placed by ``spice/gen_dac.py`` on the fo curves of all five corners, measured on a probe string
+(``make probe``). Each tap is placed as far above the last as the largest step over the five corners allows.
+The smallest such step that still leaves two spare codes below the window at ff_cold and one above it at the
+hot corners is used. The trim bench then measured a largest step of 5.46 % over all corners.
+
+Only one spare code is left at the top because the hot corners' curves end near 11 MHz.
+
+Q set by a unit ratio
+---------------------
+
+With the excess phase of the transconductors and node A's extra load (G1's input, its wiring), the biquad's
+own Q sat at 0.75 to 0.78. A larger trim on B would have cost fo at the hot corners. C1 is now seven units and
+C2 eight, so Q falls by the square root of 7/8, and Q lies at 0.70 to 0.74 over all codes and corners.
+
+Bias coupling through the local diodes
+--------------------------------------
+
+When each block first made its own diode from a 10 uA leg and copied it 4:1 or 30:1, the diode nodes were high
+in impedance. The sinks' gate-drain capacitance fed OUT (or NS) back onto their own bias, which gave -0.55 dB
+at 20 MHz on OUT against B and a 0.3 dB droop with peaking at NS. Each local diode now carries a full sink
+unit's current.
+
+Code-dependent peaking at INS
+-----------------------------
+
+G1's input current follows node A, so it changes with the code near fo. With 40 uA followers INS against IN
+peaked by 0.52 dB at fs_hot. The inshift followers now run at 120 uA (NMOS) and 300 uA (PMOS).
+
+Flatness of INS
+---------------
+
+INS against IN must stay within 0.1 dB of its 100 kHz gain up to 20 MHz. The PMOS follower of the inshift
+sets both that and the level shift D, which fs_hot's NMOS stack needs. Three variants were run with the trim
+bench at all corners:
+
+- 600/2 at 200 uA (the first cut's density): 0.083 dB at fs_hot, but D is only 0.16 V there and the sinks
+  leave saturation.
+- 140/2 at 200 uA: D near 0.33 V at fs_hot, flatness 0.118 to 0.128 dB at fs_hot, ss_hot and ff_cold.
+- 210/2 at 300 uA: 0.109 dB at ff_cold, 0.119 dB at ss_hot and 0.123 dB at fs_hot, the roll-off above
+  16 MHz at code 0.
+
+The last is kept. The row stays on the pending list with its best figure.

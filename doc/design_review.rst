@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by hand calculation at the worst corners. Each fault below
 was shown with a failing case, fixed in the plan, and is covered by a row or a run. A second reading of the
-plan added cases R1 and R2. The last column names what covers each case in this revision.
+plan added cases R1 and R2, and the review of the first cut added R3 to R10 and three lesser notes. The last
+column names what covers each case in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +73,62 @@ plan added cases R1 and R2. The last column names what covers each case in this 
      - The first cut measured 3.7x. The code map is widened to about 4.2 to 20.2 MHz at tt, which keeps two
        spare codes at each corner at the cost of 5.1 % steps.
      - trim rows at every corner; fo_trimmed_mismatch_ends (5 seeds each at ff_cold and ss_hot)
+   * - R3
+     - NB carried 4.5 % of OUT at 10 MHz behind the bias line resistors, and NB also biased both inshift
+       chains, so the Q rows passed on a buffer dip (Q at OUT 0.674 against the biquad's own 0.756).
+     - Hides a fault
+     - kolgmc_bias is a cascode mirror with one cascoded leg per consumer (vcbuf, each inshift chain,
+       outbuf), each block makes its own diode at a full sink unit's current, and no bias line has a
+       resistor. Q was re-centred on the biquad's own value with a 7 to 8 unit ratio of C1 to C2.
+     - buffer_flatness (project row) at every corner; trim prints q_biquad beside the Q at OUT
+   * - R4
+     - Code steps grew from 4.0 % to 6.0 % at tt, so half a step nearly filled the fo window at ss_hot.
+     - Blocks fo_trimmed between corners
+     - Taps placed on the fo curves of all five corners, measured on a probe string, for the smallest
+       largest step.
+     - trim_step_max (project row, 5.5 % or less) at every corner
+   * - R5
+     - The cascode bias diode ran at 8.3 times the mirror's density, so the output cascodes left saturation at
+       the top codes and fo folded over at ff_cold.
+     - Degrades thd, blocks the mismatch fix
+     - PC comes from a replica of a cascode unit over a sixth of a mirror unit, at one quad unit's current.
+       The map stops below the codes where the hot corners' sinks reach the edge of saturation.
+     - headroom bench at codes 0, best and 31 at every corner; trim_step_min (project row, above 0)
+   * - R6
+     - The V_S amplifier's offset set a 3 % sigma of Q at code 0.
+     - Blocks q_high_mismatch
+     - V_S pairs of 20/2 and an NMOS mirror of 12/2, vsloop re-run at every corner.
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt)
+   * - R7
+     - The isolated wells carried no junction capacitance, which would first appear at extraction.
+     - Degrades vs_loop_pm and thd
+     - Junction estimates at the planned well areas in kolgmc_bota, kolgmc_inshift and kolgmc_outbuf, with
+       the kit's junction terms. The kit's parasitic diode cards could not be used as they stand (design
+       notes). Magic extracts only 13 to 16 fF on the quad wells, so the extracted core runs without the
+       quad and follower junctions, and this stays on the pending list.
+     - vsloop and thd at every corner with the estimates on the schematic; pending row on the extracted core
+   * - R8
+     - No skewed corner was run; at fs_hot THD was -36.1 dB and code 31 reached 10.53 MHz, and at sf_hot Q at
+       code 31 was 0.628.
+     - Blocks thd at fs_hot
+     - fs_hot is a locked corner. The NMOS stack was thinned and the common mode raised (design notes). The
+       other crossings run from crossings/kolgmc_crossings.toml (``make crossings``).
+     - every row at fs_hot in CI; the crossing runs recorded in the Crossing runs note
+   * - R9
+     - thd ran at ngspice's default reltol of 1e-3.
+     - Degrades the THD figures
+     - The configuration's [spice] options set reltol = 1e-4 for every bench.
+     - thd and main at every corner
+   * - R10
+     - ``make signoff`` failed on a fresh clone with no scipy.
+     - Blocks the README's main command
+     - The Makefile builds build/venv from requirements.txt and puts it first on PATH.
+     - CI calls ``make test`` and ``make signoff``
+   * - Lesser
+     - Three MIM capacitors exceed the generator's 30 um; the outbuf comment named two sink copies; no bench
+       printed V_R - VT.
+     - Minor
+     - Not drawn yet, so the large MIMs stay single devices; the outbuf comment now says three copies; V_R is
+       printed by the headroom bench beside VC, and V_R - VT is not printed.
+     - headroom bench (V_R, VC); the MIM arrays stay on the pending list with the undrawn blocks
+

@@ -129,9 +129,17 @@ def _check_scale(path, scale, name):
 
 def read_ac(path):
     """(freq, complex h) from `wrdata FILE v(out)` in an AC plot."""
-    data = read_wrdata(path, 3, scale="frequency")
+    freq, (h,) = read_ac_nodes(path, 1)
+    return freq, h
+
+
+def read_ac_nodes(path, count):
+    """(freq, [complex h of each vector]) from `wrdata FILE v(a) v(b) ...` with wr_singlescale set."""
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
+        raise MeasureError(f"{path}: vector count must be a positive integer, got {count!r}")
+    data = read_wrdata(path, 1 + 2 * count, scale="frequency")
     _check_scale(path, data[:, 0], "frequency")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
 
 
 def read_tran(path):
@@ -171,6 +179,43 @@ def f3db(freq, h, f_ref=100e3):
         raise MeasureError(f"f3db: no -3 dB crossing above f_ref = {f_ref:g} Hz "
                            f"(up to {freq[-1]:g} Hz)")
     return float(found[0])
+
+
+def flatness_db(freq, h, f_ref=100e3, f_max=20e6):
+    """Largest deviation of |h| from its value at f_ref, between f_ref and f_max, in dB (never negative)."""
+    freq, h = _pair("flatness_db", freq, "freq", h, complex_ok=True)
+    if not freq[0] <= f_ref < f_max <= freq[-1]:
+        raise MeasureError(f"flatness_db: band {f_ref:g} to {f_max:g} Hz not inside the data "
+                           f"({freq[0]:g} to {freq[-1]:g} Hz)")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise MeasureError("flatness_db: |h| is zero at some frequency")
+    level = 20.0 * np.log10(magnitude)
+
+    # Both band edges are interpolated in log f, so a grid that misses 20 MHz still reaches it.
+    inside = (freq > f_ref) & (freq < f_max)
+    edges = _log_interp(np.array([f_ref, f_max]), freq, level)
+    deviation = np.concatenate((level[inside], edges[1:])) - edges[0]
+    return float(np.max(np.abs(deviation)))
+
+
+def code_steps(fo):
+    """Step of fo from each code to the next, 100 (fo[k + 1] / fo[k] - 1) in %, labelled by the lower code.
+
+    fo is a mapping of code to frequency, or a sequence indexed by code; the codes must run without a gap.
+    """
+    items = sorted(fo.items()) if hasattr(fo, "items") else list(enumerate(fo))
+    if len(items) < 2:
+        raise MeasureError(f"code_steps: need at least 2 codes, got {len(items)}")
+    for code, value in items:
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral):
+            raise MeasureError(f"code_steps: code {code!r} is not an integer")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"code_steps: fo {value!r} of code {code} is not a positive number")
+    codes = [code for code, _ in items]
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"code_steps: codes {codes[0]} to {codes[-1]} have a gap")
+    return {low: 100.0 * (high_fo / low_fo - 1.0) for (low, low_fo), (_, high_fo) in zip(items, items[1:])}
 
 
 def _lowpass2_terms(freq, log_f0, damping, log_gain, delay_rad, f_mid):

@@ -37,16 +37,27 @@ def netlist_text():
     return Path(environment("SIGNOFF_NETLIST")).read_text()
 
 
-def run(deck, name, params=None, netlist=None, levels=LEVELS):
-    """Run benches/DECK with the header, the cells and the upper levels, in the run folder. Returns the log."""
+def defined_in(netlist, path):
+    """True when the netlist already holds the subcircuit of a level file, as it does for a drawn cell."""
+    cell = re.search(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())
+    if not cell:
+        raise SimulationError(f"{path} defines no subcircuit")
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(cell[1])}\s", Path(netlist).read_text()) is not None
+
+
+def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture=FIXTURE):
+    """Run benches/DECK (or the control text BODY) with the header, the cells and the upper levels, in the run
+    folder. Returns the log."""
     where = folder()
     header = environment("SIGNOFF_HEADER")
     if netlist is None:
         netlist = environment("SIGNOFF_NETLIST")
-    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    if body is None:
+        body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
     lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{path}"' for path in levels]
-    lines += [f'.include "{FIXTURE}"', body]
+    lines += [f'.include "{path}"' for path in levels if not defined_in(netlist, path)]
+    lines += [f'.include "{fixture}"'] if fixture else []
+    lines.append(body)
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     path = where / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
@@ -83,46 +94,89 @@ def main(measure):
         sys.exit(1)
 
 
-def open_loop(text, cell, net):
-    """The netlist with cell's loop opened at the gates of its xmfb devices, behind a source vinj (AC off)."""
+def subcircuit(text, cell):
+    """(start, end) of the body of a subcircuit in a netlist text."""
     head = re.search(rf"(?im)^\.subckt\s+{cell}\s.*$", text)
-    end = re.compile(rf"(?im)^\.ends\b.*$").search(text, head.end()) if head else None
+    end = re.compile(r"(?im)^\.ends\b.*$").search(text, head.end()) if head else None
     if not end:
         raise SimulationError(f"the netlist has no subcircuit {cell}")
-    body = text[head.end():end.start()]
-    gates = set()
+    return head.end(), end.start()
+
+
+def open_loop(text, cell, pattern, injections):
+    """The netlist with every MOS line of cell that pattern matches given a new gate net, behind a source with
+    its AC off. injections maps the old gate net to (new net, source name); each must be met."""
+    start, end = subcircuit(text, cell)
+    body = text[start:end]
+    met = set()
 
     def split(match):
         words = match[0].split()
-        gates.add(words[2].upper())
-        words[2] = net
+        gate = words[2].lower()
+        if gate not in injections:
+            return match[0]
+        met.add(gate)
+        words[2] = injections[gate][0]
         return " ".join(words)
 
-    body, count = re.subn(r"(?im)^xmfb\S*(?:\s+\S+){4}\s+\S+.*$", split, body)
-    if count == 0 or len(gates) != 1:
-        raise SimulationError(f"{cell}: expected xmfb devices on one gate net, found {count} on {sorted(gates)}")
-    return text[:head.end()] + body + f"vinj {net} {gates.pop()} dc 0 ac 0\n" + text[end.start():]
+    body = re.sub(pattern, split, body)
+    if met != set(injections):
+        raise SimulationError(f"{cell}: no feedback devices on {sorted(set(injections) - met)}")
+    sources = "".join(f"{name} {new} {old} dc 0 ac 0\n" for old, (new, name) in injections.items())
+    return text[:start] + body + sources + text[end:]
 
 
-def open_netlist(cells, name):
-    """Write the cells' netlist with each listed cell's loop opened, for the loop-gain decks."""
+def drawn(cell="kolgmc_biquad"):
+    """True when the sign-off netlist holds the drawn and extracted cell."""
+    return re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text()) is not None
+
+
+def loop_nodes(stage):
+    """(V_S node, injected node, source) of one transconductor's V_S loop, in schematic or extracted naming."""
+    if drawn():
+        return f"xtop.xbiquad.x{stage}_vs", f"xtop.xbiquad.x{stage}_fbx", f"xtop.xbiquad.vinj_{stage}"
+    return f"xtop.xbiquad.x{stage}.vs", f"xtop.xbiquad.x{stage}.fbx", f"xtop.xbiquad.x{stage}.vinj"
+
+
+def open_vs_loops(stages, name):
+    """Write the netlist with every transconductor's V_S loop opened at its feedback pair's gates."""
     text = netlist_text()
-    for cell in cells:
-        text = open_loop(text, cell, "FBX")
+    if drawn():
+        # Magic renumbers the devices, so the feedback pair is found as the PMOS gated by V_S
+        injections = {f"x{stage}_vs": (f"x{stage}_fbx", f"vinj_{stage}") for stage in stages}
+        text = open_loop(text, "kolgmc_biquad", r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b.*$",
+                         injections)
+    else:
+        return open_netlist(["kolgmc_bota", "kolgmc_bota1"], name)
     path = folder() / f"{name}.spice"
     path.write_text(text)
     return path
 
 
-def held_biquad():
-    """The biquad with A and B held at AC ground by bench capacitors, so that a V_S loop is seen alone."""
-    text = LEVELS[0].read_text()
-    end = re.search(r"(?im)^\.ends kolgmc_biquad", text)
+def open_netlist(cells, name):
+    """Write the netlist with each listed cell's loop opened at the gates of its xmfb devices, which share the
+    cell's output net."""
+    text = netlist_text()
+    for cell in cells:
+        start, end = subcircuit(text, cell)
+        gates = {line.split()[2].lower() for line in text[start:end].splitlines() if line.lower().startswith("xmfb")}
+        if len(gates) != 1:
+            raise SimulationError(f"{cell}: expected xmfb devices on one gate net, found {sorted(gates)}")
+        text = open_loop(text, cell, r"(?im)^xmfb\S*(?:\s+\S+){4}\s+\S+.*$", {gates.pop(): ("FBX", "vinj")})
+    path = folder() / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def held_levels():
+    """The upper levels with A and B held at AC ground by bench capacitors, so that a V_S loop is seen alone."""
+    text = LEVELS[1].read_text()
+    end = re.search(r"(?im)^\.ends kolgmc_top", text)
     if not end:
-        raise SimulationError(f"{LEVELS[0]} has no .ends kolgmc_biquad")
-    path = folder() / "kolgmc_biquad_held.spice"
+        raise SimulationError(f"{LEVELS[1]} has no .ends kolgmc_top")
+    path = folder() / "kolgmc_top_held.spice"
     path.write_text(text[:end.start()] + "chold_a A VSS 1\nchold_b B VSS 1\n" + text[end.start():])
-    return [path, LEVELS[1]]
+    return [LEVELS[0], path]
 
 
 def loop_gain(name):

@@ -5,25 +5,24 @@ xg2 VDD VSS A VCM B DUM2 NLS kolgmc_bota $ A to B
 xg3 VDD VSS B VCM DUM3 A NLS kolgmc_bota $ feedback from B through OUTN
 
 * INTEGRATING CAPACITORS
-xca1 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF units, eight make 2 pF
-xca2 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca3 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca4 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca5 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca6 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca7 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca8 A VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb1 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF units, eight make 2 pF
-xcb2 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb3 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb4 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb5 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb6 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb7 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb8 B VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xca1 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ 219 fF units; seven here against eight on B set Q by a unit ratio
+xca2 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xca3 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xca4 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xca5 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xca6 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xca7 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb1 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ 219 fF units; seven here against eight on B set Q by a unit ratio
+xcb2 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb3 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb4 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb5 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb6 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb7 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
+xcb8 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 
 * NODE B TRIM
-xcbt B VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF for part of node A's extra device load, sized to centre Q over codes and corners
+xcbt B VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF for node A's extra device load, sized to centre Q over codes and corners
 
 * DUMMY LOADS
 xrd1t VDD DUM1 VSS sky130_fd_pr__res_high_po w=1.41 l=88 $ 20 kOhm over 29 kOhm, 12 kOhm Thevenin near the common mode
@@ -34,9 +33,6 @@ xrd3t VDD DUM3 VSS sky130_fd_pr__res_high_po w=1.41 l=88
 xrd3b DUM3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=127
 
 * WIRE LOADS
-cwa A VSS 40f $ estimate
-cwb B VSS 40f $ estimate
-cwd1 DUM1 VSS 20f $ estimate
-cwd2 DUM2 VSS 20f $ estimate
-cwd3 DUM3 VSS 20f $ estimate
+cwa A VSS 480f $ estimate, near B's total in the drawn core
+cwb B VSS 440f $ estimate, the drawn core's extracted total
 .ends kolgmc_biquad

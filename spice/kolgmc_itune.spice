@@ -10,5 +10,5 @@ xmpd PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=
 xmpo NLS PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ 1:1 copy of I11
 
 * NLS DIODE
-xmnls NLS NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ reference of every follower sink, Vov about 0.17 V
+xmnls NLS NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ reference of every follower sink, Vdsat 0.3 of the follower overdrive
 .ends kolgmc_itune

@@ -1,23 +1,25 @@
 .subckt kolgmc_top VDD VSS IN IBIAS T0 T1 T2 T3 T4 OUT
 * BIAS AND TUNING
-xbias VDD VSS IBIAS NB PB kolgmc_bias
+xbias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF kolgmc_bias
 xdac VDD VSS T0 T1 T2 T3 T4 VCRAW kolgmc_dac
-xvcbuf VDD VSS VCRAW VC PB kolgmc_vcbuf
+xvcbuf VDD VSS VCRAW VC IVCBUF kolgmc_vcbuf
 xitune VDD VSS VC NLS kolgmc_itune
 
 * LEVEL SHIFT
-xshin VDD VSS IN INS NB PB kolgmc_inshift
+xshin VDD VSS IN INS ISHIN kolgmc_inshift
 xvcm VDD VSS VMID kolgmc_vcm
-xshcm VDD VSS VMID VCM NB PB kolgmc_inshift
+xshcm VDD VSS VMID VCM ISHCM kolgmc_inshift
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF holds VCM against the quads' Cgs current, which lifted Q at the top codes
 
 * FILTER AND BUFFER
 xbiquad VDD VSS INS VCM NLS A B kolgmc_biquad
-xoutbuf VDD VSS B OUT NB kolgmc_outbuf
+xoutbuf VDD VSS B OUT IOUTBUF kolgmc_outbuf
 
 * WIRE LOADS
-cwnb NB VSS 100f $ estimate, bias lines run to every block
-cwpb PB VSS 100f $ estimate
+cwivcbuf IVCBUF VSS 60f $ estimate, each bias leg runs from the bias block to its own consumer
+cwishin ISHIN VSS 60f $ estimate
+cwishcm ISHCM VSS 60f $ estimate
+cwioutbuf IOUTBUF VSS 60f $ estimate
 cwvcraw VCRAW VSS 20f $ estimate
 cwvc VC VSS 50f $ estimate
 cwnls NLS VSS 150f $ estimate

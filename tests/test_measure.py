@@ -13,8 +13,9 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kolgmc.measure import (MeasureError, f3db, fit_lowpass2, integrated_noise, phase_margin,
-                            print_figures, read_ac, read_noise, read_tran, thd, tone, worst)
+from kolgmc.measure import (MeasureError, code_steps, f3db, fit_lowpass2, flatness_db, integrated_noise,
+                            phase_margin, print_figures, read_ac, read_ac_nodes, read_noise, read_tran, thd,
+                            tone, worst)
 
 BOLTZMANN = 1.380649e-23
 FREQ = np.logspace(5, 8, 151)  # 50 points a decade
@@ -113,6 +114,70 @@ def test_fit_third_order_response_raises():
 def test_fit_band_outside_data_raises():
     with pytest.raises(MeasureError, match="band"):
         fit_lowpass2(FREQ, lowpass2(FREQ, 10e6, 0.9), 10e3, 40e6)
+
+
+# FLATNESS
+
+def test_flatness_one_pole():
+    freq = np.logspace(4, 8.3, 173)
+    h = 0.98 / (1 + 1j * freq / 100e6)
+    expected = 10 * math.log10((1 + (20e6 / 100e6) ** 2) / (1 + (100e3 / 100e6) ** 2))
+    assert flatness_db(freq, h) == pytest.approx(expected, rel=1e-3)  # 0.170 dB, between grid points
+
+
+@pytest.mark.parametrize("peak_db, dip_db", [(0.3, -0.1), (0.1, -0.3)])
+def test_flatness_takes_the_larger_of_peak_and_dip(peak_db, dip_db):
+    freq = np.logspace(4, 8.3, 173)
+    level = np.zeros(freq.size)
+    level[np.argmin(np.abs(freq - 2e6))] = dip_db
+    level[np.argmin(np.abs(freq - 9e6))] = peak_db
+    level[np.argmin(np.abs(freq - 60e6))] = 3.0  # above 20 MHz, ignored
+    h = 10 ** (level / 20) * np.exp(-1j * freq / 1e8)
+    assert flatness_db(freq, h) == pytest.approx(max(peak_db, -dip_db), rel=1e-9)
+    assert flatness_db(freq, 1 / h) == pytest.approx(max(peak_db, -dip_db), rel=1e-9)
+
+
+def test_flatness_bad_input_raises():
+    freq = np.logspace(4, 8.3, 173)
+    h = 1 / (1 + 1j * freq / 100e6)
+    with pytest.raises(MeasureError, match="band"):
+        flatness_db(freq[freq < 10e6], h[freq < 10e6])
+    with pytest.raises(MeasureError, match="NaN"):
+        flatness_db(freq, np.where(freq > 1e6, np.nan, h))
+    with pytest.raises(MeasureError, match="zero"):
+        flatness_db(freq, np.where(freq > 1e6, 0, h))
+    with pytest.raises(MeasureError, match="points"):
+        flatness_db(freq, h[1:])
+
+
+# CODE STEPS
+
+def test_code_steps_geometric():
+    fo = {code: 4.2e6 * 1.05 ** code for code in range(32)}
+    steps = code_steps(fo)
+    assert sorted(steps) == list(range(31))
+    assert all(step == pytest.approx(5.0, rel=1e-9) for step in steps.values())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_steps_unequal_in_either_order(order):
+    fo = [5e6, 5.2e6, 5.7e6, 5.6e6, 6e6]
+    mapping = dict(list(enumerate(fo))[::order])
+    steps = code_steps(mapping)
+    assert worst(steps, "max") == (1, pytest.approx(100 * (5.7 / 5.2 - 1)))
+    assert worst(steps, "min") == (2, pytest.approx(100 * (5.6 / 5.7 - 1)))
+    assert steps[2] < 0
+
+
+def test_code_steps_bad_input_raises():
+    with pytest.raises(MeasureError, match="at least 2"):
+        code_steps({0: 5e6})
+    with pytest.raises(MeasureError, match="gap"):
+        code_steps({0: 5e6, 1: 5.2e6, 3: 5.6e6})
+    with pytest.raises(MeasureError, match="code 1"):
+        code_steps([5e6, float("nan"), 5.6e6])
+    with pytest.raises(MeasureError, match="code 2"):
+        code_steps([5e6, 5.2e6, -5.6e6])
 
 
 # TONE AND THD
@@ -249,6 +314,22 @@ def test_read_ac_bad_files_raise(name, reason):
     assert str(path) in str(error.value)
 
 
+def test_read_ac_nodes(tmp_path):
+    freq = np.logspace(4, 8, 41)
+    first, second = 1 / (1 + 1j * freq / 1e7), 2.0 - 0.5j * freq / 1e8
+    columns = np.column_stack((freq, first.real, first.imag, second.real, second.imag))
+    path = tmp_path / "nodes.txt"
+    path.write_text("frequency v(b) v(b) v(ins) v(ins)\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in columns))
+    read_freq, (read_first, read_second) = read_ac_nodes(path, 2)
+    assert np.allclose(read_freq, freq) and np.allclose(read_first, first) and np.allclose(read_second, second)
+    with pytest.raises(MeasureError, match="expected 7"):
+        read_ac_nodes(path, 3)
+    with pytest.raises(MeasureError, match="positive integer"):
+        read_ac_nodes(path, 0)
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_ac_nodes(tmp_path / "missing.txt", 2)
+
+
 @pytest.mark.parametrize("reader, name, reason", [
     (read_noise, "short_row_noise.txt", "1 columns, expected 2"),
     (read_tran, "nan_tran.txt", "NaN"),
@@ -316,6 +397,7 @@ set wr_singlescale
 set wr_vecnames
 setplot ac1
 wrdata ac_named.txt v(out)
+wrdata ac_two.txt v(out) v(in)
 noise v(out) vin dec 50 1k 100meg
 setplot noise1
 wrdata noise_named.txt onoise_spectrum
@@ -341,6 +423,10 @@ def test_readers_parse_real_ngspice_output(tmp_path):
         assert freq.size == 251
         assert np.max(np.abs(h - 1 / (1 + 1j * freq / corner))) < 1e-6
         assert f3db(freq, h, f_ref=10e3) == pytest.approx(corner, rel=1e-3)
+
+    freq, (out, source) = read_ac_nodes(tmp_path / "ac_two.txt", 2)
+    assert np.max(np.abs(out - 1 / (1 + 1j * freq / corner))) < 1e-6
+    assert np.max(np.abs(source - 1)) < 1e-9
 
     time, value = read_tran(tmp_path / "tran_plain.txt")
     assert time[-1] == pytest.approx(50e-6)
