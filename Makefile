@@ -14,8 +14,9 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/ready netlists
+signoff: $(VENV)/ready netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/kolgmc_core.toml
 
 test: $(VENV)/ready netlists
 	$(PYTHON) -m pytest -q tests
@@ -25,11 +26,11 @@ netlists: $(VENV)/ready
 	$(PYTHON) spice/gen_dac.py
 	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
 
-headroom: $(VENV)/ready netlists
+headroom: $(VENV)/ready netlists layout
 	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out build/signoff/headroom
 
 # fo against the tap ratio at every corner, on a copy of the project with the probe string in the DAC
-probe: $(VENV)/ready netlists
+probe: $(VENV)/ready netlists layout
 	rm -rf build/probe build/probe_runs
 	mkdir -p build/probe
 	git ls-files -z | xargs -0 cp --parents -t build/probe
@@ -38,7 +39,7 @@ probe: $(VENV)/ready netlists
 	cd build/probe && signoff sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out ../probe_runs
 	$(PYTHON) spice/gen_dac.py --read build/probe_runs
 
-crossings: $(VENV)/ready netlists
+crossings: $(VENV)/ready netlists layout
 	signoff run crossings/kolgmc_crossings.toml
 
 plots: $(VENV)/ready

@@ -5,14 +5,13 @@ xg2 VDD VSS A VCM B DUM2 NLS kolgmc_bota $ A to B
 xg3 VDD VSS B VCM DUM3 A NLS kolgmc_bota $ feedback from B through OUTN
 
 * INTEGRATING CAPACITORS
-xca1 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ 219 fF units; seven here against eight on B set Q by a unit ratio
+xca1 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ 219 fF units; six here against eight on B set Q by a unit ratio
 xca2 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 xca3 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 xca4 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 xca5 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 xca6 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
-xca7 A VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
-xcb1 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ 219 fF units; seven here against eight on B set Q by a unit ratio
+xcb1 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32 $ 219 fF units; six here against eight on B set Q by a unit ratio
 xcb2 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 xcb3 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
 xcb4 B VSS sky130_fd_pr__cap_mim_m3_1 w=10.32 l=10.32
@@ -32,7 +31,4 @@ xrd2b DUM2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=127
 xrd3t VDD DUM3 VSS sky130_fd_pr__res_high_po w=1.41 l=88
 xrd3b DUM3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=127
 
-* WIRE LOADS
-cwa A VSS 480f $ estimate, near B's total in the drawn core
-cwb B VSS 440f $ estimate, the drawn core's extracted total
 .ends kolgmc_biquad

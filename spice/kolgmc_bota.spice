@@ -99,15 +99,4 @@ xm8_s5 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=1
 xm8c_s5 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
 xsink_s5 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
 
-* WELL JUNCTIONS
-* Estimates at the planned well areas; the extracted core replaces them.
-.model pwell_junction d level=3 area=1e12 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 js=1.4693e-017 jsw=7.41e-018 xti=3.0 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 n=1.0791 tref=30 eg=1.17
-.model dnwell_junction d level=3 area=1e12 cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348 cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348 js=6.1049e-017 jsw=8.1115e-016 xti=1.0 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 n=1.0791 tref=30 eg=1.17
-dwq VS VDD pwell_junction area=600 pj=97.98 $ quad p-well over deep n-well
-dwx VX VDD pwell_junction area=160 pj=50.6 $ follower p-well
-dwy VY VDD pwell_junction area=160 pj=50.6 $ follower p-well
-dn1 VSS T1 dnwell_junction area=240 pj=61.97 $ n-well of the VX pair, nearest kit junction model
-dn2 VSS T2 dnwell_junction area=240 pj=61.97 $ n-well of the VY pair
-ddn VSS VDD dnwell_junction area=1200 pj=138.6 $ deep n-well to substrate
-
 .ends kolgmc_bota
