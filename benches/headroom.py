@@ -92,7 +92,7 @@ def measure():
     if not devices:
         raise MeasureError("headroom: no 5 V transistor found below kolgmc_top")
     body, files = deck(devices)
-    best, _ = spice.best_code(spice.code_responses())
+    best, _ = spice.search_best()
 
     figures = {"best_code": best}
     for tag, code in (("code0", 0), ("best", best), ("code31", 31)):

@@ -5,7 +5,7 @@ from kolgmc.measure import MeasureError, print_figures, read_tran
 
 
 def measure():
-    best, _ = spice.best_code(spice.code_responses())
+    best, _ = spice.search_best()
     spice.run("idd.sp", "idd", {"code": best})
     time, current = read_tran(spice.folder() / "idd.txt")
     window = time >= time[-1] / 2

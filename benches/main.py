@@ -9,7 +9,7 @@ SETTLE_S = 12e-6
 
 
 def measure():
-    best, _ = spice.best_code(spice.code_responses())
+    best, _ = spice.search_best()
     spice.run("main.sp", "main", {"code": best, "vstart": 0, "ramp": 1e-6, "tone1": TONE_VOLTS, "freq1": LOW_HZ,
                                   "tone2": TONE_VOLTS, "freq2": HIGH_HZ, "delay": 2e-6})
     time, out = read_tran(spice.folder() / "main.txt")

@@ -9,7 +9,7 @@ FLICKER = re.compile(r"(\.|_)1overf$")
 
 
 def measure():
-    best, _ = spice.best_code(spice.code_responses())
+    best, _ = spice.search_best()
     log = spice.run("noise.sp", "noise", {"code": best})
     total = integrated_noise(*read_noise(spice.folder() / "noise.txt"), *BAND)
 

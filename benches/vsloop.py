@@ -18,7 +18,7 @@ def deck():
 
 
 def measure():
-    best, _ = spice.best_code(spice.code_responses())
+    best, _ = spice.search_best()
     netlist = spice.open_vs_loops(STAGES, "vsloop_open")
     levels = spice.held_levels()
     body = deck()

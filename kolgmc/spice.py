@@ -72,10 +72,32 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     return text
 
 
-def code_responses(name="search"):
-    """Run the AC deck over every code and read back (freq, h) per code."""
-    run("trim.sp", name)
-    return {code: read_ac(folder() / f"ac_{code}.txt") for code in CODES}
+def code_responses(name="search", codes=CODES):
+    """Run the AC deck over the given codes and read back (freq, h) per code."""
+    body = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]
+    body, count = re.subn(r"(?m)^foreach code .*$", "foreach code " + " ".join(str(code) for code in codes), body)
+    if count != 1:
+        raise SimulationError("benches/trim.sp has no single foreach line over the codes")
+    run(None, name, body=body)
+    return {code: read_ac(folder() / f"ac_{code}.txt") for code in codes}
+
+
+COARSE = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+
+
+def search_best():
+    """The best code from the coarse codes and then every code of the bracket around 10 MHz. fo rises with
+    the code (the trim bench's step rows hold that), so the nearest code lies in that bracket."""
+    coarse = {code: f3db(*response) for code, response in code_responses("search", COARSE).items()}
+    above = [code for code in COARSE if coarse[code] >= FO_TARGET]
+    high = above[0] if above else COARSE[-1]
+    low = max([code for code in COARSE if code < high], default=high)
+    inner = [code for code in range(low + 1, high)]
+    fo = dict(coarse)
+    if inner:
+        fo |= {code: f3db(*response) for code, response in code_responses("bracket", inner).items()}
+    code, _ = worst({code: abs(value - FO_TARGET) for code, value in fo.items()}, "min")
+    return code, fo
 
 
 def best_code(responses):
