@@ -234,3 +234,52 @@ bench at all corners:
   16 MHz at code 0.
 
 The last is kept. The row stays on the pending list with its best figure.
+
+The drawn core
+==============
+
+Generator placement and wiring
+------------------------------
+
+- Drawing a device cell loads it and makes it the edit cell, so every unit cell is drawn before the
+  transconductor cell is opened.
+- ``getcell`` places by the fixed bounding box, and the MIM generator sets an asymmetric one. Each cell's fixed
+  box is reset to its drawn extent.
+- With ``botc 0`` the MOS generator's cell is not centred, so the script reads the column and gate m1
+  positions back from the drawn cell.
+- The resistor generator's m1 guard-ring side (``viagb``) shorted the terminal drops to the substrate. The
+  script uses ``viagl``.
+- Taps at the row ends alone broke the latch-up rules LU.2, LU.2.1 and LU.3 (diffusion within 15 um of a tap).
+  Taps now sit at symmetric places along each row, and a sink of 40 um is four fingers per slice so that taps
+  fall between them.
+- The dummy capacitor straps were placed for 11.03 um units and missed the top plate at 10.32 um. The strap,
+  the shared bottom plate and the trim position now follow the unit size.
+
+Node A's wiring
+---------------
+
+The first drawing gave A 677 fF of wiring and B 443 fF. A reaches four transconductor ports against B's two,
+and G1's A is both its INN and its OUTP. Port trunks next to the devices, one shared rail for INN and OUTP in
+G1 and empty slots beside it brought A to 569 fF and B to 387 fF. The remaining difference sits in G1's quad,
+whose rails run over the p-well. Q is set on the extracted core by the 6 to 8 unit ratio of C1 to C2.
+
+Junction estimates and the extracted core
+-----------------------------------------
+
+LVS refuses the estimated well junctions as ideal elements, so they are kept out of the transconductor
+files once the core is drawn. Magic's extraction gives the quad wells only 13 to 16 fF to VDD, where the
+junction is several hundred fF, so the extracted core runs without most of that capacitance. The schematic
+runs of commit 2937963 carry the estimates and meet every row at the five corners with them.
+
+Magic also extracts each deep n-well as a node of its own that joins only through coupling capacitance,
+although its n-well ring overlaps it and is tied to VDD. The operating point then needs gmin stepping. An
+rshunt option did not shorten it, and the extra time comes from the extracted core's 704 devices against
+about 300 on the schematic.
+
+Run time on the extracted core
+------------------------------
+
+An AC run of the whole filter on the extracted core takes about three times as long as on the schematic.
+Every bench but trim now finds its best code from nine coarse codes and then every code of the bracket around
+10 MHz, about twelve codes in place of 32. This is exact because fo rises with every code, which the trim
+bench's step rows hold.

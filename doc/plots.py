@@ -1,4 +1,4 @@
-"""Datasheet plots from the AC files of the last sign-off run (schematic); run from the project's root."""
+"""Datasheet plots from the AC files of the last sign-off run; run from the project's root."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kolgmc.measure import f3db, fit_lowpass2, read_ac  # noqa: E402
 
 RUN = Path("build/signoff/kolgmc/spec/trim")
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "fs_hot")
 OUT = Path("doc")
 
 
