@@ -203,8 +203,11 @@ Q set by a unit ratio
 ---------------------
 
 With the excess phase of the transconductors and node A's extra load (G1's input, its wiring), the biquad's
-own Q sat at 0.75 to 0.78. A larger trim on B would have cost fo at the hot corners. C1 is now seven units and
-C2 eight, so Q falls by the square root of 7/8, and Q lies at 0.70 to 0.74 over all codes and corners.
+own Q sat at 0.75 to 0.78. A larger trim on B would have cost fo at the hot corners. With C1 at seven units
+and C2 at eight, Q lay at 0.70 to 0.74 on the schematic, but the drawn core's extra wiring on A (569 against
+387 fF) brought the extracted core's Q to 0.772 at tt. C1 is now six units, in a checkerboard of three rows
+of five whose centre unit is a dummy, so both centroids stay at the array's centre. The extracted core's Q
+falls by the square root of 6/7, and fo rises at every corner.
 
 Bias coupling through the local diodes
 --------------------------------------
@@ -266,20 +269,24 @@ whose rails run over the p-well. Q is set on the extracted core by the 6 to 8 un
 Junction estimates and the extracted core
 -----------------------------------------
 
-LVS refuses the estimated well junctions as ideal elements, so they are kept out of the transconductor
-files once the core is drawn. Magic's extraction gives the quad wells only 13 to 16 fF to VDD, where the
-junction is several hundred fF, so the extracted core runs without most of that capacitance. The schematic
-runs of commit 2937963 carry the estimates and meet every row at the five corners with them.
+LVS refuses the estimated well junctions as ideal elements, so ``spice/gen_bota.py`` types out two views of
+each transconductor: the drawn devices, which the layout matches, and a copy in spice/estimates/ that adds the
+junction estimates and that the whole filter simulates. Magic's extraction gives the quad wells only 13 to
+16 fF to VDD, where the junction is several hundred fF, so the extracted core lacks most of that capacitance.
 
 Magic also extracts each deep n-well as a node of its own that joins only through coupling capacitance,
-although its n-well ring overlaps it and is tied to VDD. The operating point then needs gmin stepping. An
-rshunt option did not shorten it, and the extra time comes from the extracted core's 704 devices against
-about 300 on the schematic.
+although its n-well ring overlaps it and is tied to VDD. Tying those nodes to a rail in a copy of the
+extracted netlist did not shorten the operating point, so they are left as extracted.
 
 Run time on the extracted core
 ------------------------------
 
-An AC run of the whole filter on the extracted core takes about three times as long as on the schematic.
-Every bench but trim now finds its best code from nine coarse codes and then every code of the bracket around
-10 MHz, about twelve codes in place of 32. This is exact because fo rises with every code, which the trim
-bench's step rows hold.
+The operating point of the whole filter on the extracted core (704 devices against about 300) needs true gmin
+stepping after dynamic gmin stepping fails. It takes about three times as long as on the schematic, and
+neither rshunt nor noopiter shortened it. One trim run over 32 codes took about 14 minutes with eight runs
+side by side, so the five corners and 40 mismatch samples of the whole filter would need about 130 minutes
+of CI. The whole filter therefore runs on the schematic core with the junction estimates and with the drawn
+core's extracted wiring on A and B (570 and 390 fF) as wire loads. The drawn core is signed off on its own
+extracted netlist by the core bench. Every bench but trim also finds its best code from nine coarse codes and
+then every code of the bracket around 10 MHz, about twelve codes in place of 32. This is exact because fo
+rises with every code, which the trim bench's step rows hold.

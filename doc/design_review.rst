@@ -79,7 +79,7 @@ column names what covers each case in this revision.
      - Hides a fault
      - kolgmc_bias is a cascode mirror with one cascoded leg per consumer (vcbuf, each inshift chain,
        outbuf), each block makes its own diode at a full sink unit's current, and no bias line has a
-       resistor. Q was re-centred on the biquad's own value with a 7 to 8 unit ratio of C1 to C2.
+       resistor. Q was re-centred on the biquad's own value with a 6 to 8 unit ratio of C1 to C2.
      - buffer_flatness (project row) at every corner; trim prints q_biquad beside the Q at OUT
    * - R4
      - Code steps grew from 4.0 % to 6.0 % at tt, so half a step nearly filled the fo window at ss_hot.
@@ -93,7 +93,7 @@ column names what covers each case in this revision.
      - Degrades thd, blocks the mismatch fix
      - PC comes from a replica of a cascode unit over a sixth of a mirror unit, at one quad unit's current.
        The map stops below the codes where the hot corners' sinks reach the edge of saturation.
-     - headroom bench at codes 0, best and 31 at every corner; trim_step_min (project row, above 0)
+     - headroom bench at codes 0, best and 31 (make headroom); trim_step_min (project row, 0.5 % or more)
    * - R6
      - The V_S amplifier's offset set a 3 % sigma of Q at code 0.
      - Blocks q_high_mismatch
@@ -104,9 +104,9 @@ column names what covers each case in this revision.
      - Degrades vs_loop_pm and thd
      - Junction estimates at the planned well areas in kolgmc_bota, kolgmc_inshift and kolgmc_outbuf, with
        the kit's junction terms. The kit's parasitic diode cards could not be used as they stand (design
-       notes). Magic extracts only 13 to 16 fF on the quad wells, so the extracted core runs without the
-       quad and follower junctions, and this stays on the pending list.
-     - vsloop and thd at every corner with the estimates on the schematic; pending row on the extracted core
+       notes). Magic extracts only 13 to 16 fF on the quad wells, so the whole filter keeps the estimates
+       in a second view of each transconductor, and the extracted core's lack of them is on the pending list.
+     - vsloop and thd at every corner with the estimates
    * - R8
      - No skewed corner was run; at fs_hot THD was -36.1 dB and code 31 reached 10.53 MHz, and at sf_hot Q at
        code 31 was 0.628.
