@@ -162,14 +162,13 @@ def loop_nodes(stage):
 
 def open_vs_loops(stages, name):
     """Write the netlist with every transconductor's V_S loop opened at its feedback pair's gates."""
-    text = netlist_text()
-    if drawn():
-        # Magic renumbers the devices, so the feedback pair is found as the PMOS gated by V_S
-        injections = {f"x{stage}_vs": (f"x{stage}_fbx", f"vinj_{stage}") for stage in stages}
-        text = open_loop(text, "kolgmc_biquad", r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b.*$",
-                         injections)
-    else:
+    if not drawn():
         return open_netlist(["kolgmc_bota", "kolgmc_bota1"], name)
+
+    # Magic renumbers the devices, so the feedback pair is found as the PMOS gated by V_S
+    injections = {f"x{stage}_vs": (f"x{stage}_fbx", f"vinj_{stage}") for stage in stages}
+    text = open_loop(netlist_text(), "kolgmc_biquad",
+                     r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b.*$", injections)
     path = folder() / f"{name}.spice"
     path.write_text(text)
     return path
