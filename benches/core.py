@@ -35,9 +35,7 @@ def measure():
     low = above[0] - 1
     share = math.log(spice.FO_TARGET / fo[low]) / math.log(fo[low + 1] / fo[low])
     current = sweep[low] * (sweep[low + 1] / sweep[low]) ** share
-    body = DECK.read_text().split("\n", 1)[1]
-    body = re.sub(r"(?m)^foreach current .+$", f"foreach current {current:.6g}", body)
-    spice.run(None, "core", levels=[], fixture=None, body=body)
+    spice.run(None, "core", levels=[], fixture=None, body=spice.loop_body("core.sp", "current", [f"{current:.6g}"]))
     freq, h = response(0)
     f0 = f3db(freq, h)
     _, q, gain, _ = fit_lowpass2(freq, h, f0 / 10, f0 * 2)

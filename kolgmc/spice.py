@@ -1,5 +1,6 @@
 """ngspice runs of the project's bench decks, on the netlist and corner that the sign-off tool hands over."""
 
+import functools
 import os
 import re
 import subprocess
@@ -72,13 +73,18 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     return text
 
 
+def loop_body(deck, variable, values):
+    """The control text of benches/DECK with its one foreach line over VARIABLE set to VALUES."""
+    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    body, count = re.subn(rf"(?m)^foreach {variable} .*$", f"foreach {variable} " + " ".join(map(str, values)), body)
+    if count != 1:
+        raise SimulationError(f"benches/{deck} has no single foreach line over {variable}")
+    return body
+
+
 def code_responses(name="search", codes=CODES):
     """Run the AC deck over the given codes and read back (freq, h) per code."""
-    body = (ROOT / "benches" / "trim.sp").read_text().split("\n", 1)[1]
-    body, count = re.subn(r"(?m)^foreach code .*$", "foreach code " + " ".join(str(code) for code in codes), body)
-    if count != 1:
-        raise SimulationError("benches/trim.sp has no single foreach line over the codes")
-    run(None, name, body=body)
+    run(None, name, body=loop_body("trim.sp", "code", codes))
     return {code: read_ac(folder() / f"ac_{code}.txt") for code in codes}
 
 
@@ -148,6 +154,7 @@ def open_loop(text, cell, pattern, injections):
     return text[:start] + body + sources + text[end:]
 
 
+@functools.cache
 def drawn(cell="kolgmc_biquad"):
     """True when the sign-off netlist holds the drawn and extracted cell."""
     return re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text()) is not None

@@ -67,25 +67,27 @@ def worst_step(low, high):
     return max(fo_at(corner, high) / fo_at(corner, low) for corner in PROBE_MHZ)
 
 
-def ratio_where(corner, mhz):
-    low, high = probe_ratio(0), probe_ratio(len(PROBE_MHZ[corner]) - 1)
+def log_bisect(low, high, below):
+    """The ratio between low and high where below(ratio) turns false, to 60 halvings in log."""
     for _ in range(60):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if fo_at(corner, middle) < mhz else (low, middle)
+        low, high = (middle, high) if below(middle) else (low, middle)
     return low
+
+
+def ratio_where(corner, mhz):
+    top = probe_ratio(len(PROBE_MHZ[corner]) - 1)
+    return log_bisect(probe_ratio(0), top, lambda ratio: fo_at(corner, ratio) < mhz)
 
 
 def greedy(step, start, top):
     """Taps from start upwards, each as far as the largest step over all corners allows."""
     taps = [start]
     for _ in range(TAPS - 1):
-        low, high = taps[-1], top
-        if worst_step(low, high) <= step:
+        last = taps[-1]
+        if worst_step(last, top) <= step:
             return None
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            low, high = (middle, high) if worst_step(taps[-1], middle) < step else (low, middle)
-        taps.append(low)
+        taps.append(log_bisect(last, top, lambda ratio: worst_step(last, ratio) < step))
     return taps
 
 
@@ -119,8 +121,8 @@ def segment(name, low, high, ohms):
             f"w={RES_WIDTH:g} l={length:.2f}" for i in range(count)]
 
 
-def build():
-    ratio = tap_ratios()
+def build(ratio):
+    """The DAC netlist with its taps at the given fractions of VDD - V_R."""
     lines = [
         "* Typed out by spice/gen_dac.py. Do not edit by hand, re-run the script instead.",
         "",
@@ -176,13 +178,6 @@ def build():
     return "\n".join(lines)
 
 
-def probe_string():
-    """The netlist with the probe ratios in place of the placed taps."""
-    global tap_ratios
-    tap_ratios = lambda: [probe_ratio(k) for k in range(TAPS)]
-    return build()
-
-
 def read_probe(folder):
     """PROBE_MHZ as measured by the trim runs below folder, one curve per corner."""
     sys.path.insert(0, os.path.join(os.path.dirname(OUTPUT), ".."))
@@ -200,13 +195,13 @@ def read_probe(folder):
 
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--probe":
-        text = probe_string()
+        text = build([probe_ratio(k) for k in range(TAPS)])
         with open(sys.argv[2], "w") as handle:
             handle.write(text)
     elif len(sys.argv) == 3 and sys.argv[1] == "--read":
         for corner, curve in read_probe(sys.argv[2]).items():
             print(f'PROBE_MHZ["{corner}"] = {curve}')
     else:
-        text = build()
+        text = build(tap_ratios())
         with open(OUTPUT, "w") as handle:
             handle.write(text)
