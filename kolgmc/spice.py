@@ -1,6 +1,7 @@
 """ngspice runs of the project's bench decks, on the netlist and corner that the sign-off tool hands over."""
 
 import functools
+import math
 import os
 import re
 import subprocess
@@ -46,9 +47,10 @@ def defined_in(netlist, path):
     return re.search(rf"(?im)^\.subckt\s+{re.escape(cell[1])}\s", Path(netlist).read_text()) is not None
 
 
-def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture=FIXTURE):
+def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture=FIXTURE, guess=True):
     """Run benches/DECK (or the control text BODY) with the header, the cells and the upper levels, in the run
-    folder. Returns the log."""
+    folder. A deck around the fixture starts its operating points from the nets' levels at the middle code
+    (operating_guess). Returns the log."""
     where = folder()
     header = environment("SIGNOFF_HEADER")
     if netlist is None:
@@ -58,6 +60,7 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{path}"' for path in levels if not defined_in(netlist, path)]
     lines += [f'.include "{fixture}"'] if fixture else []
+    lines += [f'.include "{operating_guess()}"'] if fixture and guess else []
     lines.append(body)
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     path = where / f"{name}.sp"
@@ -71,6 +74,48 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     if done.returncode or found:
         raise SimulationError(f"{path}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
     return text
+
+
+# Newton's method finds the whole filter's operating point directly from the levels of the middle code,
+# where from its own starting point it needs gmin or source stepping at every code, which took ten times as
+# long as the AC run itself. The guess holds every net of kolgmc_top and its blocks, and the fixture's bias
+# and output nets, but not the DAC's inner nets: they follow the code's switches, and with them Newton's
+# method failed again at most codes.
+GUESS_CODE = 15
+GUESS_FIXTURE_NETS = ("ibias", "out")
+SWITCHED = "xtop.xdac."
+
+
+def guess_levels(log):
+    """The nodeset levels from an operating point's 'print all': the fixture's bias and output nets and every
+    net under xtop but the DAC's, without device-internal nodes."""
+    levels = {}
+    for name, value in re.findall(r"(?m)^\s*(\S+)\s*=\s*(\S+)\s*$", log):
+        if "#" in name or name.startswith("m."):
+            continue
+        if name in GUESS_FIXTURE_NETS or (name.startswith("xtop.") and not name.startswith(SWITCHED)):
+            try:
+                levels[name] = float(value)
+            except ValueError:
+                raise SimulationError(f"the operating point run printed {name} = {value}") from None
+            if not math.isfinite(levels[name]):
+                raise SimulationError(f"the operating point run printed {name} = {value}")
+    missing = [net for net in GUESS_FIXTURE_NETS + ("xtop.a", "xtop.b", "xtop.nls") if net not in levels]
+    if missing:
+        raise SimulationError(f"the operating point run printed no {', '.join(missing)}")
+    return levels
+
+
+@functools.cache
+def operating_guess():
+    """A .nodeset file of the nets' levels at GUESS_CODE, from one operating point of this bench's netlist and
+    corner. A nodeset only starts the iteration, so every code still converges to its own operating point."""
+    body = "\n".join([".control", "set num_threads=1", "op", "print all", ".endc"])
+    levels = guess_levels(run(None, "guess", {"code": GUESS_CODE}, body=body, guess=False))
+    path = folder() / "guess.spice"
+    path.write_text(f"* net levels at code {GUESS_CODE}, written by kolgmc.spice.operating_guess\n"
+                    + "".join(f".nodeset v({name})={value:.6g}\n" for name, value in levels.items()))
+    return path
 
 
 def loop_body(deck, variable, values):

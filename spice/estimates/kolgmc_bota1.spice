@@ -1,143 +1,0 @@
-* Typed out by spice/gen_bota.py; edit the script, not this file. G1 = 7/5 G, 7 unit slices. With the well junctions.
-.subckt kolgmc_bota1 VDD VSS INP INN OUTP OUTN NLS
-* INPUT FOLLOWERS
-xm9 VDD INP VX VX sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2 $ one unit of M11, bulk to source, Vov = 2(VC - VT)
-xm12 VDD INN VY VY sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2 $ one unit of M11, bulk to source
-xm10 VX NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ copy of the NLS diode, Vdsat 0.3 Vov for VX headroom
-xm13 VY NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ copy of the NLS diode
-
-* V_S GENERATOR
-xm22 PT NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ I11 into the tail diode, so the loop tracks the code
-xm20 PT PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2 $ tail reference diode, Vdsat under 0.65 V at code 31
-xm23 T1 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2 $ tail of the VX pair, I11
-xm24 T2 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2 $ tail of the VY pair, I11
-xm15 Y VX T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ own n-well at the tail, 40 um2 for a V_S offset near 2 mV
-xmfb17 DM VS T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ feedback side, matched to xm15
-xmfb16 DM VS T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ feedback side, matched to xm18
-xm18 Y VY T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ own n-well at the tail
-xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror diode, 24 um2 for matching
-xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror output, drives the sink gates
-xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF Miller capacitor; bottom plate on the low-impedance VS
-
-* MIRROR CASCODE BIAS
-xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=19.2 l=2 ad=11.52 as=11.52 pd=39.6 ps=39.6 $ I11 x 8/35, one quad unit's current, so PC tracks the code
-xm26 PC PC PX VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ replica of a cascode unit at the unit's own density
-xm27 PX PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ a sixth of a mirror unit in triode, holds the mirror VSD near 1.65 Vdsat for a linear mirror
-
-* SLICE 1
-xq1_s1 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s1 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s1 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s1 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s1 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s1 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s1 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s1 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s1 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s1 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s1 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s1 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s1 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* SLICE 2
-xq1_s2 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s2 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s2 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s2 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s2 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s2 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s2 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s2 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s2 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s2 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s2 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s2 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s2 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* SLICE 3
-xq1_s3 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s3 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s3 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s3 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s3 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s3 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s3 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s3 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s3 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s3 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s3 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s3 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s3 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* SLICE 4
-xq1_s4 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s4 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s4 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s4 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s4 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s4 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s4 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s4 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s4 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s4 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s4 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s4 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s4 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* SLICE 5
-xq1_s5 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s5 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s5 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s5 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s5 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s5 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s5 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s5 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s5 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s5 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s5 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s5 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s5 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* SLICE 6
-xq1_s6 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s6 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s6 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s6 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s6 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s6 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s6 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s6 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s6 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s6 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s6 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s6 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s6 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* SLICE 7
-xq1_s7 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot
-xq2_s7 OUTP INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq3_s7 OUTN INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xq4_s7 D4 INN VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit
-xm5_s7 S5 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm5c_s7 D1 PC S5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode, equal VSD on both sides
-xm6_s7 S6 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm6c_s7 OUTP PC S6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xm7_s7 S7 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm7c_s7 D4 PC S7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ input cascode
-xm8_s7 S8 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ mirror unit
-xm8c_s7 OUTN PC S8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ output cascode
-xsink_s7 VS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ sinks the quad current, Vdsat near 0.35 of the quad Vov
-
-* WELL JUNCTIONS
-* Estimates at the planned well areas; the extracted core replaces them.
-.model pwell_junction d level=3 area=1e12 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 js=1.4693e-017 jsw=7.41e-018 xti=3.0 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 n=1.0791 tref=30 eg=1.17
-.model dnwell_junction d level=3 area=1e12 cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348 cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348 js=6.1049e-017 jsw=8.1115e-016 xti=1.0 tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 n=1.0791 tref=30 eg=1.17
-dwq VS VDD pwell_junction area=760 pj=110.3 $ quad p-well over deep n-well
-dwx VX VDD pwell_junction area=160 pj=50.6 $ follower p-well
-dwy VY VDD pwell_junction area=160 pj=50.6 $ follower p-well
-dn1 VSS T1 dnwell_junction area=240 pj=61.97 $ n-well of the VX pair, nearest kit junction model
-dn2 VSS T2 dnwell_junction area=240 pj=61.97 $ n-well of the VY pair
-ddn VSS VDD dnwell_junction area=1400 pj=149.7 $ deep n-well to substrate
-
-.ends kolgmc_bota1
