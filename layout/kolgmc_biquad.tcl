@@ -33,7 +33,7 @@ set loop_mirror {12 2}
 set loop_split 2
 set replica {5 1}
 set triode {0.84 1}
-set miller 8.5
+set miller 10.3
 
 set output build/layout/kolgmc_biquad.gds
 if {[info exists env(LAYOUT_CELL)]} {set only $env(LAYOUT_CELL)} else {set only ""}
@@ -344,7 +344,8 @@ proc nwell_box {b} {
 }
 
 # Isolated p-well over deep n-well; the kit's ring generator draws the n-well ring and its
-# taps, which join VDD through an m1 drop at the lower left corner.
+# taps, which join VDD through an m1 drop at the lower left corner. The drop registers its
+# rail, which is drawn only as far as its drops reach.
 proc isolated_well {b vdd_rail} {
     lassign $b x0 y0 x1 y1
     set px0 [expr {$x0 - 1.0}]; set py0 [expr {$y0 - 1.5}]
@@ -355,8 +356,7 @@ proc isolated_well {b vdd_rail} {
     set xc [expr {$px0 + 0.3}]
     set yc [expr {$py0 - 1.06}]
     via 0 1 $xc $yc
-    vwire m1 $xc $vdd_rail $yc 0.23
-    via 1 2 $xc $vdd_rail
+    drop $xc $yc $vdd_rail
 }
 
 # TRANSCONDUCTOR
