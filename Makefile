@@ -24,7 +24,7 @@ test: $(VENV)/ready netlists
 netlists: $(VENV)/ready
 	$(PYTHON) spice/gen_bota.py
 	$(PYTHON) spice/gen_dac.py
-	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/estimates spice/kolgmc_dac.spice
+	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
 
 headroom: $(VENV)/ready netlists layout
 	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out build/signoff/headroom

@@ -1,45 +1,16 @@
 #!/usr/bin/env python3
 """Types out kolgmc_bota.spice (G, 5 slices) and kolgmc_bota1.spice (G1, 7 slices) from one slice."""
 
-import math
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-WELL_DIODE = "pwell_junction"
-DEEP_DIODE = "dnwell_junction"
-
-# Junction terms of the kit's pw2dn and ps2dn parasitic diode cards, corner parameters included. The cards'
-# rs = 900e-12 becomes about 1e-11 Ohm at um2 areas, and that conductance breaks the node current balance in
-# double precision (a follower's well node lost 8 uA), so rs, ik and bv are left out.
-JUNCTION_TEMPERATURE = "tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 n=1.0791 tref=30 eg=1.17"
-MODELS = [
-    f".model {WELL_DIODE} d level=3 area=1e12 cj={{sw_pw_dnw_cj*1e-12}} mj=0.33982 pb=0.58758"
-    f" cjsw={{3.743e-010*1e-6*sw_func_pw_dnw_cj}} mjsw=0.23357 php=0.5348 js=1.4693e-017 jsw=7.41e-018 xti=3.0"
-    f" {JUNCTION_TEMPERATURE}",
-    f".model {DEEP_DIODE} d level=3 area=1e12 cj={{sw_dnw_sub_cj*1e-12}} mj=0.49 pb=0.5348"
-    f" cjsw={{8.1664e-010*1e-6*sw_func_dnw_sub_cj}} mjsw=0.20024 php=0.5348 js=6.1049e-017 jsw=8.1115e-016 xti=1.0"
-    f" {JUNCTION_TEMPERATURE}",
-]
-
-# planned well areas in um2
-QUAD_WELL_PER_SLICE = 80
-QUAD_WELL_EXTRA = 200
-FOLLOWER_WELL = 160
-PAIR_WELL = 240
-DEEP_WELL_PER_SLICE = 100
-DEEP_WELL_EXTRA = 700
 
 
 def mos(name, drain, gate, source, bulk, model, width, length, note):
     junction = f"ad={0.6 * width:.4g} as={0.6 * width:.4g} pd={2 * (width + 0.6):.4g} ps={2 * (width + 0.6):.4g}"
     return f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} {junction} $ {note}"
-
-
-
-def diode(name, anode, cathode, model, area, note):
-    return f"{name} {anode} {cathode} {model} area={area:g} pj={4 * math.sqrt(area):.4g} $ {note}"
 
 
 def shared():
@@ -61,7 +32,7 @@ def shared():
         mos("xm18", "Y", "VY", "T2", "T2", PFET, 20, 2, "own n-well at the tail"),
         mos("xm19", "DM", "DM", "VSS", "VSS", NFET, 12, 2, "mirror diode, 24 um2 for matching"),
         mos("xm21", "Y", "DM", "VSS", "VSS", NFET, 12, 2, "mirror output, drives the sink gates"),
-        "xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF Miller capacitor; bottom plate on the low-impedance VS",
+        "xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF Miller capacitor, for 48 degrees or more of V_S loop margin on the extracted core; bottom plate on the low-impedance VS",
         "",
         "* MIRROR CASCODE BIAS",
         mos("xm25", "PC", "NLS", "VSS", "VSS", NFET, 19.2, 2, "I11 x 8/35, one quad unit's current, so PC tracks the code"),
@@ -90,32 +61,13 @@ def slice_lines(index):
     ]
 
 
-def wells(slices):
-    quad = slices * QUAD_WELL_PER_SLICE + QUAD_WELL_EXTRA
-    deep = slices * DEEP_WELL_PER_SLICE + DEEP_WELL_EXTRA
-    return [
-        "* WELL JUNCTIONS",
-        "* Estimates at the planned well areas; the extracted core replaces them.",
-        *MODELS,
-        diode("dwq", "VS", "VDD", WELL_DIODE, quad, "quad p-well over deep n-well"),
-        diode("dwx", "VX", "VDD", WELL_DIODE, FOLLOWER_WELL, "follower p-well"),
-        diode("dwy", "VY", "VDD", WELL_DIODE, FOLLOWER_WELL, "follower p-well"),
-        diode("dn1", "VSS", "T1", DEEP_DIODE, PAIR_WELL, "n-well of the VX pair, nearest kit junction model"),
-        diode("dn2", "VSS", "T2", DEEP_DIODE, PAIR_WELL, "n-well of the VY pair"),
-        diode("ddn", "VSS", "VDD", DEEP_DIODE, deep, "deep n-well to substrate"),
-    ]
-
-
 def write(name, slices, role):
-    """The drawn devices, which the layout matches, and a copy with the well junction estimates, which the
-    whole filter simulates because Magic's extraction gives the wells almost none of that capacitance."""
+    """The drawn devices, which the layout matches. The extracted core adds their wiring and well junctions."""
     body = [f".subckt {name} VDD VSS INP INN OUTP OUTN NLS", *shared(), ""]
     for index in range(1, slices + 1):
         body += slice_lines(index) + [""]
     note = f"* Typed out by spice/gen_bota.py; edit the script, not this file. {role}, {slices} unit slices."
     (HERE / f"{name}.spice").write_text("\n".join([note, *body, f".ends {name}"]) + "\n")
-    (HERE / "estimates" / f"{name}.spice").write_text(
-        "\n".join([note + " With the well junctions.", *body, *wells(slices), "", f".ends {name}"]) + "\n")
 
 
 write("kolgmc_bota", 5, "G")

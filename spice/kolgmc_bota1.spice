@@ -17,7 +17,7 @@ xmfb16 DM VS T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=
 xm18 Y VY T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ own n-well at the tail
 xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror diode, 24 um2 for matching
 xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror output, drives the sink gates
-xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF Miller capacitor; bottom plate on the low-impedance VS
+xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF Miller capacitor, for 48 degrees or more of V_S loop margin on the extracted core; bottom plate on the low-impedance VS
 
 * MIRROR CASCODE BIAS
 xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=19.2 l=2 ad=11.52 as=11.52 pd=39.6 ps=39.6 $ I11 x 8/35, one quad unit's current, so PC tracks the code

@@ -16,8 +16,6 @@ xbiquad VDD VSS INS VCM NLS A B kolgmc_biquad
 xoutbuf VDD VSS B OUT IOUTBUF kolgmc_outbuf
 
 * WIRE LOADS
-cwa A VSS 570f $ the drawn core's extracted wiring on A, while the core is simulated as schematic
-cwb B VSS 390f $ the same on B
 cwivcbuf IVCBUF VSS 60f $ estimate, each bias leg runs from the bias block to its own consumer
 cwishin ISHIN VSS 60f $ estimate
 cwishcm ISHCM VSS 60f $ estimate
