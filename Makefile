@@ -29,14 +29,16 @@ netlists: $(VENV)/ready
 headroom: $(VENV)/ready netlists layout
 	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out build/signoff/headroom
 
-# fo against the tap ratio at every corner, on a copy of the project with the probe string in the DAC
+# fo against the tap ratio at every corner, on a copy of the project with the probe string in the DAC. The
+# probe string is no code map, so its rows miss and signoff exits non-zero; gen_dac --read fails on a corner
+# that gave no curve.
 probe: $(VENV)/ready netlists layout
 	rm -rf build/probe build/probe_runs
 	mkdir -p build/probe
 	git ls-files -z | xargs -0 cp --parents -t build/probe
 	if [ -d build/layout ]; then mkdir -p build/probe/build && cp -r build/layout build/probe/build/; fi
 	$(PYTHON) spice/gen_dac.py --probe build/probe/spice/kolgmc_dac.spice
-	cd build/probe && signoff sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out ../probe_runs
+	-cd build/probe && signoff sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out ../probe_runs
 	$(PYTHON) spice/gen_dac.py --read build/probe_runs
 
 crossings: $(VENV)/ready netlists layout
