@@ -269,24 +269,77 @@ whose rails run over the p-well. Q is set on the extracted core by the 6 to 8 un
 Junction estimates and the extracted core
 -----------------------------------------
 
-LVS refuses the estimated well junctions as ideal elements, so ``spice/gen_bota.py`` types out two views of
-each transconductor: the drawn devices, which the layout matches, and a copy in spice/estimates/ that adds the
-junction estimates and that the whole filter simulates. Magic's extraction gives the quad wells only 13 to
-16 fF to VDD, where the junction is several hundred fF, so the extracted core lacks most of that capacitance.
+LVS refuses the estimated well junctions as ideal elements, so ``spice/gen_bota.py`` typed out two views of
+each transconductor: the drawn devices, which the layout matches, and a copy with the junction estimates that
+the whole filter simulated while the core was a schematic. Magic's extraction gave the quad wells only 13 to
+16 fF to VDD. That was the floating deep n-well of the next note: the well's junction sat in series with the
+deep n-well's own junction to the substrate. With the ring tied, Magic gives the quad p-well of G2 716 fF to
+VDD, the follower p-wells 30 fF and the V_S pairs' n-wells 34 to 38 fF to VSS, so the estimates for the core
+were dropped and the extracted core carries its own wells. The estimate had put the quad well at 600 um2; the
+drawn well is about 3,800 um2.
 
-Magic also extracts each deep n-well as a node of its own that joins only through coupling capacitance,
-although its n-well ring overlaps it and is tied to VDD. Tying those nodes to a rail in a copy of the
-extracted netlist did not shorten the operating point, so they are left as extracted.
+The quads' deep n-wells floated
+-------------------------------
 
-Run time on the extracted core
+In the extracted core each quad's deep n-well was a node of its own (``well_..._dw``), joined to the circuit
+only through coupling capacitance, while each follower's was tied to VDD. The ring's m1 drop at the lower
+left corner ended on a VDD rail of the quad's last channel, and a rail is drawn only as far as the drops that
+registered it reach; no device drain in that channel uses VDD, so the rail was never drawn and the drop ended
+on a lone via. LVS passes such a net, since the schematic has no device on the deep n-well. The drop now
+registers its rail like every other drop, and the extracted core has no deep n-well node of its own.
+
+Operating point of the whole filter
+-----------------------------------
+
+From its own starting point Newton's method failed at every code, and ngspice found each operating point by
+gmin stepping (true gmin stepping on the extracted core). That took about ten times as long as the AC sweep
+after it: a trim run over 32 codes took 8 to 11 minutes on the extracted core with five runs side by side,
+and the five corners and 40 mismatch samples would have needed about 130 minutes of CI. The signoff set-up
+runs ngspice with ``ngbehavior=hsa``; run by hand without it, the same deck converged at ss_hot with no
+stepping, so every timing here was taken in the sign-off's own set-up.
+
+- Attempt 1: nodesets on the block ports at code 15 (kolgmc_top's nets). Newton's method converged at tt
+  once the unused outputs DUM1 to DUM3 were added, but failed at most codes of the other corners.
+- Attempt 2: with NC, PB and PC of kolgmc_bias added (the reference loop), ss_hot and ff_cold converged at
+  every code; ss_cold and fs_hot still stepped at about half the codes.
+- Attempt 3, kept: one operating point at code 15 of the bench's own netlist and corner, and a nodeset on
+  every net of kolgmc_top and its blocks but the DAC's inner nets (kolgmc.spice.operating_guess). With the
+  DAC's nets too, Newton's method failed again at most codes, since they follow the code's switches. Every
+  code converges directly at all five corners. A trim run takes about 1.5 minutes on the extracted core, and
+  its figures equal those of the gmin-stepped runs to the printed digits (tt on the extracted core: fo
+  10.226 MHz at code 17, Q 0.72315 to 0.73751 in both).
+
+Every bench but trim also finds its best code from nine coarse codes and then every code of the bracket
+around 10 MHz, about twelve codes in place of 32. This is exact because fo rises with every code, which the
+trim bench's step rows hold.
+
+V_S loop margin on the extracted core
+-------------------------------------
+
+With the 150 fF Miller capacitor the V_S loop's phase margin on the extracted core was 44.2 degrees at tt,
+44.4 at ss_hot, 46.6 at ss_cold, 43.0 at ff_cold and 45.3 at fs_hot, against 51.4 or more on the schematic.
+The quad p-well's 716 fF sits on V_S, whose pole is the quad's summed transconductance over that capacitance,
+and the estimate had given it about a fifth of that. At 180 fF the worst margin was 45.6 degrees (ff_cold), at
+200 fF 47.2 and at 220 fF 48.8, with the best code's unity-gain frequency at 28 to 46 MHz. The Miller
+capacitor is 220 fF (w = l = 10.3 um). A smaller p-well or a zero in the compensation would give the speed
+back; neither is drawn yet.
+
+Code map on the extracted core
 ------------------------------
 
-The operating point of the whole filter on the extracted core (704 devices against about 300) needs true gmin
-stepping after dynamic gmin stepping fails. It takes about three times as long as on the schematic, and
-neither rshunt nor noopiter shortened it. One trim run over 32 codes took about 14 minutes with eight runs
-side by side, so the five corners and 40 mismatch samples of the whole filter would need about 130 minutes
-of CI. The whole filter therefore runs on the schematic core with the junction estimates and with the drawn
-core's extracted wiring on A and B (570 and 390 fF) as wire loads. The drawn core is signed off on its own
-extracted netlist by the core bench. Every bench but trim also finds its best code from nine coarse codes and
-then every code of the bracket around 10 MHz, about twelve codes in place of 32. This is exact because fo
-rises with every code, which the trim bench's step rows hold.
+The taps placed on the schematic's curves left ff_cold's code 0 at 9.51 MHz on the extracted core, 2 % below
+the window instead of two codes. ``make probe`` on the extracted core measured new curves, but with two codes
+of 5 % spare below the window at ff_cold and one above it at the slow corners the map needed 5.8 % steps
+(ss_cold and fs_hot measured 5.85 and 5.83 %). With 2.5 % spare at each end the steps are at most 5.46 %
+(ss_cold), code 0 at ff_cold is 9.43 MHz and code 31 at ss_hot 10.64 MHz.
+
+THD at ff_cold on the extracted core
+------------------------------------
+
+THD at ff_cold is -37.0 dB on the extracted core, against -39.8 dB on the schematic core with estimates,
+almost all HD2. The input level shift is clean (HD2 at INS -84 dB); HD2 arises in the biquad, where G3 takes
+B's full swing single-ended, so its quad's common mode moves with half of it while the V_S loop follows. At
+ff_cold the quad runs at its lowest overdrive. The faster loop helps: with 150 fF THD was -37.7 dB at
+code 1, with 200 fF -36.9 dB and with 220 fF -36.6 dB at code 1 and -37.0 dB at code 3 of the new map. The
+margin row of the V_S loop sets the Miller capacitor, so the row stays open (signoff/pending) until a
+smaller V_S capacitance or a compensation zero gives the loop its speed back.

@@ -57,8 +57,9 @@ column names what covers each case in this revision.
      - A V_S loop of 60 MHz unity gain adds about -38 dB of HD2 in G3 at ff_cold.
      - Degrades thd
      - V_S loop unity-gain frequency of 100 MHz or more at the best code.
-     - vs_loop_pm; vsloop prints ugf_best_mhz (107, 91, 106 and 97 MHz at tt, ss_hot, ss_cold and ff_cold,
-       so still open at two corners); thd at ff_cold
+     - vs_loop_pm; vsloop prints ugf_best_mhz, 28 to 46 MHz on the extracted core with the 220 fF Miller
+       capacitor, so open (dr7_vs_ugf); thd at ff_cold, -37.0 dB on the extracted core as this case
+       foresaw, open (signoff/pending)
    * - R1
      - The V_S loop was judged only at the best code, but its second pole follows the code, so a loop that
        passes there can have about 26 degrees at code 0.
@@ -71,7 +72,8 @@ column names what covers each case in this revision.
      - The tuning spread is 3.3x rather than 2.9x, which uses up the spare codes at ff_cold.
      - Blocks trim_span_low
      - The first cut measured 3.7x. The code map is widened to about 4.2 to 20.2 MHz at tt, which keeps two
-       spare codes at each corner at the cost of 5.1 % steps.
+       spare codes at each corner at the cost of 5.1 % steps. On the extracted core the map keeps 2.5 %
+       of spare reach at each end, for steps under 5.5 % (design notes, Code map on the extracted core).
      - trim rows at every corner; fo_trimmed_mismatch_ends (5 seeds each at ff_cold and ss_hot)
    * - R3
      - NB carried 4.5 % of OUT at 10 MHz behind the bias line resistors, and NB also biased both inshift
@@ -102,11 +104,12 @@ column names what covers each case in this revision.
    * - R7
      - The isolated wells carried no junction capacitance, which would first appear at extraction.
      - Degrades vs_loop_pm and thd
-     - Junction estimates at the planned well areas in kolgmc_bota, kolgmc_inshift and kolgmc_outbuf, with
-       the kit's junction terms. The kit's parasitic diode cards could not be used as they stand (design
-       notes). Magic extracts only 13 to 16 fF on the quad wells, so the whole filter keeps the estimates
-       in a second view of each transconductor, and the extracted core's lack of them is on the pending list.
-     - vsloop and thd at every corner with the estimates
+     - Junction estimates at the planned well areas in kolgmc_inshift and kolgmc_outbuf, with the kit's
+       junction terms (the kit's parasitic diode cards could not be used as they stand, design notes). The
+       core is drawn, and every whole-filter bench simulates its extracted netlist, which carries the wells'
+       junction capacitance once the quads' deep n-wells were tied to VDD (716 fF on the quad well of G2).
+       That capacitance took the V_S loop's margin to 43 degrees; the Miller capacitor is now 220 fF.
+     - vsloop, thd and trim at every corner on the extracted core; thd at ff_cold is open (signoff/pending)
    * - R8
      - No skewed corner was run; at fs_hot THD was -36.1 dB and code 31 reached 10.53 MHz, and at sf_hot Q at
        code 31 was 0.628.
