@@ -16,11 +16,12 @@ PROBE_MHZ["fs_hot"] = [1.5263, 1.5782, 1.6354, 1.7017, 1.7775, 1.8622, 1.9593, 2
 PROBE_MHZ["ss_cold"] = [2.6163, 2.7313, 2.8616, 3.0097, 3.1779, 3.3688, 3.5854, 3.832, 4.1135, 4.4364, 4.8007, 5.2154, 5.6847, 6.2125, 6.8091, 7.483, 8.2295, 9.0704, 10.0125, 11.0438, 12.1908, 13.4586, 14.8343, 16.3132, 17.8648, 19.209, 20.2734, 21.3754, 22.5618, 23.7939, 24.2487]
 PROBE_MHZ["ss_hot"] = [1.6585, 1.7117, 1.773, 1.8405, 1.9185, 2.0077, 2.1083, 2.2224, 2.3531, 2.503, 2.6739, 2.8682, 3.0902, 3.3467, 3.6344, 3.966, 4.3375, 4.7626, 5.237, 5.7698, 6.3699, 7.0364, 7.7723, 8.5866, 9.4716, 10.329, 11.0329, 11.6971, 12.4625, 13.6969, 14.4479]
 PROBE_MHZ["tt"] = [2.9517, 3.0618, 3.1884, 3.3297, 3.4885, 3.6692, 3.874, 4.106, 4.3691, 4.6678, 5.0076, 5.3876, 5.8161, 6.3057, 6.848, 7.4655, 8.1504, 8.9284, 9.7828, 10.7439, 11.8105, 12.9817, 14.2771, 15.6743, 17.1421, 18.4728, 19.491, 20.5505, 22.1313]
-# Spare reach beyond the window at the fastest corner's code 0 and the slowest corners' code 31. On the
-# extracted core, two codes of 5 % below and one above asked for 5.8 % steps; 2.5 % at each end keeps the
-# steps at 5.4 % and is still more than twice the mismatch spread of fo at a fixed code (about 1 % sigma).
-SPARE_LOW = 1.025
-SPARE_HIGH = 1.025
+# Spare reach beyond the window. At the fast end it must hold mismatch, which moved ff_cold's code 0 by up
+# to 10 % over CI's five seeds (offsets weigh most where VC - VT is least): 5 % puts code 0 at 9.24 MHz. At
+# the slow end only the nominal span row needs it, since a seed whose code 31 falls into the window still
+# has a best code in it. Two codes of 5 % below and one above would ask for 5.8 % steps on the extracted core.
+SPARE_LOW = 1.05
+SPARE_HIGH = 1.01
 WINDOW_MHZ = (9.7, 10.3)
 
 STRING_OHMS = 720e3  # V_R to VDD at 325 Ohm/sq, 4.7 uA at ff_cold
