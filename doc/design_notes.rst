@@ -330,13 +330,33 @@ Code map on the extracted core
 The taps placed on the schematic's curves left ff_cold's code 0 at 9.51 MHz on the extracted core, 2 % below
 the window instead of two codes. ``make probe`` on the extracted core measured new curves, but with two codes
 of 5 % spare below the window at ff_cold and one above it at the slow corners the map needed 5.8 % steps
-(ss_cold and fs_hot measured 5.85 and 5.83 %). With 2.5 % spare at each end the steps are at most 5.46 %
-(ss_cold), code 0 at ff_cold is 9.43 MHz and code 31 at ss_hot 10.64 MHz.
+(ss_cold and fs_hot measured 5.85 and 5.83 %). With 2.5 % spare at each end the steps were at most 5.46 %,
+but in CI (the run of cf7f8fd) seed 5 at ff_cold moved code 0 from 9.43 to 10.36 MHz, and
+fo_trimmed_mismatch_ends failed: mismatch moves fo most at the low codes, where VC - VT is least (code 31 moved
+by -1 to +2 %). Only the fast end needs room for that, since a seed whose code 31 falls inside the window still
+has a best code in it. The map now keeps 5 % below the window at ff_cold and 1 % above it at ss_hot: code 0
+at ff_cold is 9.20 MHz, code 31 at ss_hot 10.45 MHz, the largest step 5.47 % (ss_cold), and 30 seeds each at
+ff_cold and ss_hot give fo at the best code from 9.77 to 10.14 MHz.
+
+Q over mismatch on the extracted core
+-------------------------------------
+
+The extracted core's Q at tt is 0.724 to 0.742 over the codes, about 0.02 above the schematic core with
+estimates, and in CI (the run of cf7f8fd) two of the 30 seeds at tt reached 0.785 and 0.795 against 0.7777,
+both at code 0, where the V_S amplifier's offset weighs most. At ff_cold, outside CI's rows, ten of 30 seeds
+exceed it (up to 0.812).
+
+- Attempt 1: node B's trim capacitor at 215 fF in place of 60 fF, for about 0.025 less Q. C2's extra load
+  lowered fo by 3.5 %, and with the taps limited to the ratios where fs_hot's sinks stay in saturation,
+  ss_hot then reached only 10.26 MHz, so no map could cover the window. Not kept.
+
+Taking capacitance off node A instead would lower Q and raise fo together; that means C1 as five units and a
+trim on A, a change of the capacitor array that is not drawn yet. q_high_mismatch stays open.
 
 THD at ff_cold on the extracted core
 ------------------------------------
 
-THD at ff_cold is -37.0 dB on the extracted core, against -39.8 dB on the schematic core with estimates,
+THD at ff_cold is -36.1 to -37.0 dB on the extracted core (-36.1 dB in CI, the run of cf7f8fd), against -39.8 dB on the schematic core with estimates,
 almost all HD2. The input level shift is clean (HD2 at INS -84 dB); HD2 arises in the biquad, where G3 takes
 B's full swing single-ended, so its quad's common mode moves with half of it while the V_S loop follows. At
 ff_cold the quad runs at its lowest overdrive. The faster loop helps: with 150 fF THD was -37.7 dB at
