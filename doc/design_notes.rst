@@ -309,6 +309,10 @@ stepping, so every timing here was taken in the sign-off's own set-up.
   its figures equal those of the gmin-stepped runs to the printed digits (tt on the extracted core: fo
   10.226 MHz at code 17, Q 0.72315 to 0.73751 in both).
 
+The main bench ramps the supply from 0 with ``uic``, and there ngspice starts the nodeset nets at their
+levels, which is no state of the circuit at VDD = 0: at fs_hot its transient stopped at 10 ps with a timestep
+too small. Its deck runs without the guess, and passes (18.96 dB at fs_hot).
+
 Every bench but trim also finds its best code from nine coarse codes and then every code of the bracket
 around 10 MHz, about twelve codes in place of 32. This is exact because fo rises with every code, which the
 trim bench's step rows hold.
@@ -343,7 +347,7 @@ Q over mismatch on the extracted core
 
 The extracted core's Q at tt is 0.724 to 0.742 over the codes, about 0.02 above the schematic core with
 estimates, and in CI (the run of cf7f8fd) two of the 30 seeds at tt reached 0.785 and 0.795 against 0.7777,
-both at code 0, where the V_S amplifier's offset weighs most. At ff_cold, outside CI's rows, ten of 30 seeds
+both at code 0, where the V_S amplifier's offset weighs most (0.797 with the final map). At ff_cold, outside CI's rows, ten of 30 seeds
 exceed it (up to 0.812).
 
 - Attempt 1: node B's trim capacitor at 215 fF in place of 60 fF, for about 0.025 less Q. C2's extra load
@@ -356,7 +360,7 @@ trim on A, a change of the capacitor array that is not drawn yet. q_high_mismatc
 THD at ff_cold on the extracted core
 ------------------------------------
 
-THD at ff_cold is -36.1 to -37.0 dB on the extracted core (-36.1 dB in CI, the run of cf7f8fd), against -39.8 dB on the schematic core with estimates,
+THD at ff_cold is -36.1 to -37.7 dB on the extracted core (-36.8 dB at code 1 in CI with the final map), against -39.8 dB on the schematic core with estimates,
 almost all HD2. The input level shift is clean (HD2 at INS -84 dB); HD2 arises in the biquad, where G3 takes
 B's full swing single-ended, so its quad's common mode moves with half of it while the V_S loop follows. At
 ff_cold the quad runs at its lowest overdrive. The faster loop helps: with 150 fF THD was -37.7 dB at
