@@ -360,7 +360,7 @@ trim on A, a change of the capacitor array that is not drawn yet. q_high_mismatc
 THD at ff_cold on the extracted core
 ------------------------------------
 
-THD at ff_cold is -36.1 to -37.7 dB on the extracted core (-36.8 dB at code 1 in CI with the final map), against -39.8 dB on the schematic core with estimates,
+THD at ff_cold is -36.1 to -37.7 dB on the extracted core (-36.8 dB at code 2 in CI with the final map), against -39.8 dB on the schematic core with estimates,
 almost all HD2. The input level shift is clean (HD2 at INS -84 dB); HD2 arises in the biquad, where G3 takes
 B's full swing single-ended, so its quad's common mode moves with half of it while the V_S loop follows. At
 ff_cold the quad runs at its lowest overdrive. The faster loop helps: with 150 fF THD was -37.7 dB at
