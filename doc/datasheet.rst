@@ -3,11 +3,11 @@ kolgmc datasheet
 
 kolgmc is a second-order gm-C lowpass whose -3 dB frequency is trimmed to 10 MHz by a 5-bit code. It is built
 on SKY130's 5 V devices and runs from 3.0 to 3.6 V over -40 to 85 C. Every figure below comes from the
-sign-off run that ``.ci/run`` made on a clean clone of commit a072f40. The whole-filter figures are simulated
-on the schematic core, with its well junction estimates and with the drawn core's extracted wiring on A and B
-(570 and 390 fF) as wire loads, and the other blocks on their schematics with junction areas and estimated
-wire loads. The core's Q is simulated on the drawn and extracted core. No figure comes from the behavioural
-model, which is not built.
+sign-off run that ``.ci/run`` made on a clean clone of commit ab23e99. The whole filter is simulated with the
+core (G1, G2, G3, C1, C2) drawn and extracted by Magic, its wiring and well junctions included, and the other
+blocks on their schematics with junction areas and estimated wire loads. The README's results table sets
+these figures beside those of the schematic core (the run of commit a072f40). No figure comes from the
+behavioural model, which is not built.
 
 Conditions
 ----------
@@ -66,73 +66,75 @@ Frequency and Q
      - fs_hot
    * - best code
      - 17
-     - 29
-     - 16
-     - 3
-     - 29
+     - 30
+     - 17
+     - 2
+     - 30
    * - fo at the best code (MHz)
-     - 10.08
-     - 10.13
-     - 10.20
-     - 9.96
-     - 10.16
+     - 9.87
+     - 10.06
+     - 10.10
+     - 10.11
+     - 10.18
    * - fo at code 0 (MHz)
-     - 4.43
-     - 2.46
      - 4.39
-     - 9.04
-     - 2.32
+     - 2.37
+     - 4.13
+     - 9.20
+     - 2.22
    * - fo at code 31 (MHz)
-     - 19.17
-     - 10.96
-     - 20.64
-     - 36.35
-     - 11.28
+     - 18.66
+     - 10.45
+     - 19.39
+     - 35.82
+     - 10.73
    * - largest step between codes (%)
-     - 5.11
-     - 5.24
-     - 5.49
-     - 4.96
+     - 5.06
+     - 5.19
      - 5.47
+     - 4.89
+     - 5.45
    * - smallest step between codes (%)
-     - 3.28
-     - 3.71
-     - 3.14
-     - 2.72
-     - 4.56
+     - 3.22
+     - 3.92
+     - 3.07
+     - 2.34
+     - 4.52
    * - lowest Q over 32 codes, at OUT
-     - 0.703
-     - 0.692
-     - 0.692
-     - 0.712
-     - 0.703
+     - 0.731
+     - 0.714
+     - 0.720
+     - 0.742
+     - 0.717
    * - highest Q over 32 codes, at OUT
-     - 0.720
-     - 0.707
-     - 0.712
-     - 0.734
-     - 0.706
+     - 0.742
+     - 0.725
+     - 0.733
+     - 0.765
+     - 0.724
    * - the biquad's own Q (B against INS), best code
-     - 0.720
-     - 0.703
-     - 0.711
-     - 0.737
-     - 0.707
+     - 0.741
+     - 0.721
+     - 0.731
+     - 0.767
+     - 0.724
    * - OUT against B, worst over codes to 20 MHz (dB)
      - 0.038
-     - 0.050
+     - 0.051
      - 0.028
      - 0.026
-     - 0.053
+     - 0.056
    * - INS against IN, worst over codes to 20 MHz (dB)
-     - 0.064
-     - 0.118
-     - 0.061
-     - 0.111
+     - 0.069
      - 0.122
+     - 0.063
+     - 0.131
+     - 0.127
 
-Over 30 mismatch seeds at tt, the lowest Q over all codes was 0.674 and the highest 0.775. The 100-seed run
-has not been made.
+Over 30 mismatch seeds at tt, the lowest Q over all codes was 0.690 and the highest 0.797, so two seeds miss
+q_high_mismatch (0.7777), both at code 0; the row is on the pending list. fo at the best code over the seeds
+was 9.78 to 10.21 MHz at tt, 9.77 to 10.14 MHz over 5 seeds at ff_cold and 9.90 to 10.09 MHz over 5 at
+ss_hot. The 100-seed run has not been made.
 
 .. image:: trim_map.png
 
@@ -151,31 +153,31 @@ Linearity, noise and supply
      - ff_cold
      - fs_hot
    * - THD, 400 mVpp at 2 MHz (dB)
-     - -46.6
-     - -40.8
-     - -41.0
-     - -39.8
-     - -50.8
+     - -44.2
+     - -39.7
+     - -40.4
+     - -36.8
+     - -48.2
    * - HD2 (dB)
-     - -46.7
-     - -41.1
-     - -41.1
-     - -40.0
-     - -51.1
+     - -44.2
+     - -40.1
+     - -40.5
+     - -37.1
+     - -48.5
    * - HD3 (dB)
-     - -64.4
-     - -52.5
-     - -58.8
-     - -54.3
-     - -62.7
+     - -63.8
+     - -50.8
+     - -60.0
+     - -49.7
+     - -61.0
    * - output noise, 10 kHz to 20 MHz (uVrms)
-     - 227
-     - 243
-     - 188
-     - 201
-     - 244
+     - 241
+     - 258
+     - 200
+     - 212
+     - 259
    * - supply current at 3.3 V (mA)
-     - 3.02
+     - 2.94
      - 
      - 
      - 
@@ -198,34 +200,34 @@ Stability and main function
      - fs_hot
    * - vcbuf phase margin, worst of codes 0, 15, 31 (deg)
      - 93.7
-     - 94.9
-     - 103.3
-     - 93.3
      - 95.0
+     - 103.4
+     - 93.4
+     - 95.1
    * - vcbuf unity-gain frequency (MHz)
      - 4.75
-     - 3.64
-     - 5.02
-     - 6.44
-     - 3.74
+     - 3.65
+     - 5.03
+     - 6.46
+     - 3.75
    * - V_S loop phase margin, worst of G1 to G3 and four codes (deg)
-     - 51.4
-     - 51.4
-     - 53.5
-     - 51.4
-     - 51.8
+     - 50.1
+     - 50.7
+     - 52.6
+     - 48.9
+     - 51.2
    * - V_S loop unity-gain frequency at the best code (MHz)
-     - 50.4
-     - 61.0
-     - 50.3
-     - 37.0
-     - 58.9
+     - 36.8
+     - 46.0
+     - 38.9
+     - 27.9
+     - 44.6
    * - main: gain at 1 MHz less gain at 30 MHz (dB)
-     - 19.21
-     - 18.83
-     - 18.79
-     - 19.86
-     - 18.88
+     - 19.80
+     - 19.08
+     - 19.15
+     - 20.24
+     - 18.96
 
 The main bench ramps the supply from 0 and applies tones at 1 and 30 MHz through the 1 kOhm source. Each V_S
 loop is opened at the gates of its feedback pair, with A and B held at AC ground by bench capacitors. The
@@ -235,9 +237,10 @@ Drawn core
 ----------
 
 The core (G1, G2, G3, C1 of six and C2 of eight 219 fF MIM units, the node-B trim and the dummy loads) is
-drawn by layout/kolgmc_biquad.tcl from the kit's device generators. It measures 654 by 234 um (153,260 um2),
-with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match. Its extracted wiring is
-569 fF on A and 387 fF on B.
+drawn by layout/kolgmc_biquad.tcl from the kit's device generators. It measures 657 by 234 um (153,893 um2),
+with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match. Its extracted capacitance is
+557 fF on A and 388 fF on B besides the MIM units, and 716 fF from each quad's p-well to VDD on V_S. Each V_S
+loop has a 220 fF Miller capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -249,17 +252,17 @@ with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS matc
      - ff_cold
      - fs_hot
    * - core Q, B against INS, drawn core extracted
-     - 0.732
+     - 0.733
      - 0.716
-     - 0.723
-     - 0.758
-     - 0.717
+     - 0.724
+     - 0.760
+     - 0.718
    * - NLS current for fo nearest 10 MHz (uA)
-     - 24.2
-     - 45.5
-     - 22.2
-     - 11.3
-     - 42.8
+     - 23.9
+     - 45.0
+     - 21.9
+     - 11.1
+     - 42.3
 
 .. image:: layout.png
 

@@ -25,42 +25,47 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit a072f40, with an empty HOME and a copy of the
-shared folder beside it. The whole-filter rows are simulated on the schematic core with its well junction
-estimates and with the drawn core's extracted wiring on A and B as wire loads. Their run on the extracted core
-would take CI past its time, and this is on the pending list. The core's own Q (core_q) is simulated on the
-drawn and extracted core. Every other block is schematic.
+Each cell gives two figures. The first is from `.ci/run` on a clean clone of commit ab23e99 (an empty HOME, a
+copy of the shared folder beside it): the whole filter simulated with the core (G1, G2, G3, C1, C2) drawn and
+extracted by Magic, wiring and well junctions included, and every other block as schematic with its junction
+and wire-load estimates. The second, in brackets, is from the same command on commit a072f40, with the core as
+schematic, junction estimates and the drawn core's wiring on A and B as wire loads, a 150 fF Miller capacitor
+in each V_S loop and the earlier code map.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| fo at the best code (MHz) | 9.7 to 10.3 | 10.08 | 10.13 | 10.20 | 9.96 | 10.16 | met |
-| fo at code 0 (MHz) | 9.7 or less | 4.43 | 2.46 | 4.39 | 9.04 | 2.32 | met |
-| fo at code 31 (MHz) | 10.3 or more | 19.17 | 10.96 | 20.64 | 36.35 | 11.28 | met |
-| lowest Q over 32 codes | 0.6363 or more | 0.703 | 0.692 | 0.692 | 0.712 | 0.703 | met |
-| highest Q over 32 codes | 0.7777 or less | 0.720 | 0.707 | 0.712 | 0.734 | 0.706 | met |
-| Q over 30 mismatch seeds, tt | 0.6363 to 0.7777 | 0.674 to 0.775 | | | | | met |
-| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -46.6 | -40.8 | -41.0 | -39.8 | -50.8 | met |
-| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 227 | 243 | 188 | 201 | 244 | met |
-| supply current at 3.3 V (mA) | 4 or less | 3.02 | | | | | met |
-| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 | 94.9 | 103.3 | 93.3 | 95.0 | met |
-| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 51.4 | 51.4 | 53.5 | 51.4 | 51.8 | met |
-| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.21 | 18.83 | 18.79 | 19.86 | 18.88 | met |
-| core Q, drawn core extracted | 0.6363 to 0.7777 | 0.732 | 0.716 | 0.723 | 0.758 | 0.717 | met |
+| fo at the best code (MHz) | 9.7 to 10.3 | 9.87 (10.08) | 10.06 (10.13) | 10.10 (10.20) | 10.11 (9.96) | 10.18 (10.16) | met |
+| fo at code 0 (MHz) | 9.7 or less | 4.39 (4.43) | 2.37 (2.46) | 4.13 (4.39) | 9.20 (9.04) | 2.22 (2.32) | met |
+| fo at code 31 (MHz) | 10.3 or more | 18.66 (19.17) | 10.45 (10.96) | 19.39 (20.64) | 35.82 (36.35) | 10.73 (11.28) | met |
+| lowest Q over 32 codes | 0.6363 or more | 0.731 (0.703) | 0.714 (0.692) | 0.720 (0.692) | 0.742 (0.712) | 0.717 (0.703) | met |
+| highest Q over 32 codes | 0.7777 or less | 0.742 (0.720) | 0.725 (0.707) | 0.733 (0.712) | 0.765 (0.734) | 0.724 (0.706) | met |
+| Q over 30 mismatch seeds, tt | 0.6363 to 0.7777 | 0.690 to 0.797 (0.674 to 0.775) | | | | | missed by two seeds, pending |
+| fo at the best code, 5 seeds each at ff_cold and ss_hot (MHz) | 9.7 to 10.3 | | 9.90 to 10.09 | | 9.77 to 10.14 | | met |
+| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -44.2 (-46.6) | -39.7 (-40.8) | -40.4 (-41.0) | -36.8 (-39.8) | -48.2 (-50.8) | missed at ff_cold, pending |
+| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 241 (227) | 258 (243) | 200 (188) | 212 (201) | 259 (244) | met |
+| supply current at 3.3 V (mA) | 4 or less | 2.94 (3.02) | | | | | met |
+| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.0 (94.9) | 103.4 (103.3) | 93.4 (93.3) | 95.1 (95.0) | met |
+| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 50.1 (51.4) | 50.7 (51.4) | 52.6 (53.5) | 48.9 (51.4) | 51.2 (51.8) | met |
+| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.80 (19.21) | 19.08 (18.83) | 19.15 (18.79) | 20.24 (19.86) | 18.96 (18.88) | met |
+| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.733 (0.732) | 0.716 (0.716) | 0.724 (0.723) | 0.760 (0.758) | 0.718 (0.717) | met |
 | model fo against transistors (%) | 3 or less | | | | | | not built, pending |
-| project: largest code step (%) | 5.5 or less | 5.11 | 5.24 | 5.49 | 4.96 | 5.47 | met |
-| project: smallest code step (%) | 0.5 or more | 3.28 | 3.71 | 3.14 | 2.72 | 4.56 | met |
-| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.064 | 0.118 | 0.061 | 0.111 | 0.122 | missed, pending |
-| stretch: THD (dB) | -46 or less | -46.6 | -40.8 | -41.0 | -39.8 | -50.8 | missed at three corners |
-| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.43 to 19.17 | | | | | met |
+| project: largest code step (%) | 5.5 or less | 5.06 (5.11) | 5.19 (5.24) | 5.47 (5.49) | 4.89 (4.96) | 5.45 (5.47) | met |
+| project: smallest code step (%) | 0.5 or more | 3.22 (3.28) | 3.92 (3.71) | 3.07 (3.14) | 2.34 (2.72) | 4.52 (4.56) | met |
+| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.069 (0.064) | 0.122 (0.118) | 0.063 (0.061) | 0.131 (0.111) | 0.127 (0.122) | missed, pending |
+| stretch: THD (dB) | -46 or less | -44.2 (-46.6) | -39.7 (-40.8) | -40.4 (-41.0) | -36.8 (-39.8) | -48.2 (-50.8) | missed at four corners |
+| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.39 to 18.66 (4.43 to 19.17) | | | | | met |
 
-The drawn core is 654 by 234 um (153,260 um2), with zero DRC errors in Magic's rules and the kit's KLayout
-deck and an LVS match. Both planted faults are caught: a vcbuf Miller capacitor drawn as one unit (vcbuf_pm)
-and an unconnected row of capacitor units in the layout script (LVS).
+On the extracted core the quads' p-wells put 716 fF on each V_S node, which cost the V_S loop its margin until
+its Miller capacitor grew to 220 fF; the slower loop is why THD at ff_cold now misses (design notes, THD at
+ff_cold on the extracted core). The drawn core is 657 by 234 um (153,893 um2), with zero DRC errors in Magic's rules and the kit's
+KLayout deck and an LVS match. Both planted faults are caught: a vcbuf Miller capacitor drawn as one unit
+(vcbuf_pm) and an unconnected row of capacitor units in the layout script (LVS).
 
 ![layout](doc/layout.png)
 
-The Datasheet gives the other figures of these runs, and the pending list in signoff/pending holds what is
-still open.
+The datasheet gives the other figures of these runs, and the pending list in signoff/pending holds what is
+still open. CI signs the whole filter SIGNOFF OPEN, with the rows above marked pending on that list, and the
+drawn core SIGNOFF PASS.
 
 ## Ports
 
