@@ -10,11 +10,8 @@ SETTLE_S = 12e-6
 
 def measure():
     best, _ = spice.search_best()
-    # The supply ramps from 0 with uic, where ngspice starts the nodeset nets at their levels; that start is
-    # not a state of the circuit at VDD = 0, and at fs_hot the transient failed on its first step. So this
-    # deck runs without the operating point guess.
     spice.run("main.sp", "main", {"code": best, "vstart": 0, "ramp": 1e-6, "tone1": TONE_VOLTS, "freq1": LOW_HZ,
-                                  "tone2": TONE_VOLTS, "freq2": HIGH_HZ, "delay": 2e-6}, guess=False)
+                                  "tone2": TONE_VOLTS, "freq2": HIGH_HZ, "delay": 2e-6})
     time, out = read_tran(spice.folder() / "main.txt")
     periods = round((time[-1] - SETTLE_S) * LOW_HZ)
     low, _ = tone(time, out, LOW_HZ, periods)

@@ -311,7 +311,8 @@ stepping, so every timing here was taken in the sign-off's own set-up.
 
 The main bench ramps the supply from 0 with ``uic``, and there ngspice starts the nodeset nets at their
 levels, which is no state of the circuit at VDD = 0: at fs_hot its transient stopped at 10 ps with a timestep
-too small. Its deck runs without the guess, and passes (18.96 dB at fs_hot).
+too small. kolgmc.spice.run leaves the guess out of any deck with a ``tran ... uic`` line, so the main
+deck runs without it and passes (18.96 dB at fs_hot).
 
 Every bench but trim also finds its best code from nine coarse codes and then every code of the bracket
 around 10 MHz, about twelve codes in place of 32. This is exact because fo rises with every code, which the

@@ -47,10 +47,16 @@ def defined_in(netlist, path):
     return re.search(rf"(?im)^\.subckt\s+{re.escape(cell[1])}\s", Path(netlist).read_text()) is not None
 
 
+def from_rest(body):
+    """True when the deck's transient starts with uic (from the sources' levels, not an operating point)."""
+    return re.search(r"(?im)^\s*\.?tran\b[^\n]*\buic\b", body) is not None
+
+
 def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture=FIXTURE, guess=True):
     """Run benches/DECK (or the control text BODY) with the header, the cells and the upper levels, in the run
     folder. A deck around the fixture starts its operating points from the nets' levels at the middle code
-    (operating_guess). Returns the log."""
+    (operating_guess), except a deck whose transient runs with uic: there ngspice starts from the nodeset
+    levels, which are no state of a circuit whose supply ramps from 0. Returns the log."""
     where = folder()
     header = environment("SIGNOFF_HEADER")
     if netlist is None:
@@ -60,7 +66,7 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     lines = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{path}"' for path in levels if not defined_in(netlist, path)]
     lines += [f'.include "{fixture}"'] if fixture else []
-    lines += [f'.include "{operating_guess()}"'] if fixture and guess else []
+    lines += [f'.include "{operating_guess()}"'] if fixture and guess and not from_rest(body) else []
     lines.append(body)
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     path = where / f"{name}.sp"

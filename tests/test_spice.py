@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kolgmc.spice import SimulationError, guess_levels
+from kolgmc.spice import SimulationError, from_rest, guess_levels
 
 # The shape of ngspice's 'print all' after an op, cut to a few lines of each kind
 PRINTED = """\
@@ -42,3 +42,9 @@ def test_guess_without_a_port_raises(net):
 def test_guess_unparsed_or_infinite_value_raises(value):
     with pytest.raises(SimulationError, match="xtop.b"):
         guess_levels(PRINTED.replace("xtop.b = 2.159123e+00", f"xtop.b = {value}"))
+
+
+@pytest.mark.parametrize("body, rest", [("tran 20n 16u uic\n", True), (".tran 1n 2u 0 1n UIC\n", True),
+                                        ("tran 20n 16u\n", False), ("ac dec 40 1e5 1e8\n* uic in a comment\n", False)])
+def test_uic_transient_runs_without_the_guess(body, rest):
+    assert from_rest(body) is rest
