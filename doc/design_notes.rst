@@ -207,7 +207,8 @@ own Q sat at 0.75 to 0.78. A larger trim on B would have cost fo at the hot corn
 and C2 at eight, Q lay at 0.70 to 0.74 on the schematic, but the drawn core's extra wiring on A (569 against
 387 fF) brought the extracted core's Q to 0.772 at tt. C1 is now six units, in a checkerboard of three rows
 of five whose centre unit is a dummy, so both centroids stay at the array's centre. The extracted core's Q
-falls by the square root of 6/7, and fo rises at every corner.
+falls by the square root of 6/7, and fo rises at every corner. (C1 later became five units and a trim;
+see Q over mismatch on the extracted core.)
 
 Bias coupling through the local diodes
 --------------------------------------
@@ -264,7 +265,7 @@ Node A's wiring
 The first drawing gave A 677 fF of wiring and B 443 fF. A reaches four transconductor ports against B's two,
 and G1's A is both its INN and its OUTP. Port trunks next to the devices, one shared rail for INN and OUTP in
 G1 and empty slots beside it brought A to 569 fF and B to 387 fF. The remaining difference sits in G1's quad,
-whose rails run over the p-well. Q is set on the extracted core by the 6 to 8 unit ratio of C1 to C2.
+whose rails run over the p-well. Q is set on the extracted core by the unit ratio of C1 to C2 (five units and a trim against eight and a trim).
 
 Junction estimates and the extracted core
 -----------------------------------------
@@ -355,8 +356,16 @@ exceed it (up to 0.812).
   lowered fo by 3.5 %, and with the taps limited to the ratios where fs_hot's sinks stay in saturation,
   ss_hot then reached only 10.26 MHz, so no map could cover the window. Not kept.
 
-Taking capacitance off node A instead would lower Q and raise fo together; that means C1 as five units and a
-trim on A, a change of the capacitor array that is not drawn yet. q_high_mismatch stays open.
+- Attempt 2: C1 as five units with a 147 fF trim on A, and B's trim at 150 fF, so that A's total fell and B's
+  rose by 4 % each and the product stayed. Q at tt fell from 0.731-0.742 to 0.699-0.708 over the codes, but fo at every
+  code fell by 3.7 % (code 31 at tt 17.95 MHz against 18.66): the -3 dB frequency of a biquad falls with its Q
+  (by 4.4 % from Q = 0.733 to 0.70), so the natural frequency has to rise with it. Not kept.
+- Attempt 3, kept: C1 as five units and a 60 fF trim on A (A 8.5 % below six units), B unchanged (eight units
+  and its 60 fF trim). The array keeps its centroids: A takes the centre unit of the middle row, whose two ends
+  become dummies. On the extracted core at tt Q is 0.701 to 0.710 (biquad 0.708 to 0.713), fo 4.43 MHz at code
+  0 and 18.78 MHz at code 31 (4.39 and 18.66 before), the largest step 5.05 %; core_q is 0.702 at 23.6 uA of
+  NLS (23.9 before). Over the 30 seeds at tt the highest Q is 0.764 (seed 5) and the lowest 0.649 (seed 26),
+  both inside 0.6363 to 0.7777 (``signoff sim signoff/kolgmc.toml trim --corner tt --samples 30``).
 
 THD at ff_cold on the extracted core
 ------------------------------------

@@ -81,7 +81,8 @@ column names what covers each case in this revision.
      - Hides a fault
      - kolgmc_bias is a cascode mirror with one cascoded leg per consumer (vcbuf, each inshift chain,
        outbuf), each block makes its own diode at a full sink unit's current, and no bias line has a
-       resistor. Q was re-centred on the biquad's own value with a 6 to 8 unit ratio of C1 to C2.
+       resistor. Q was re-centred on the biquad's own value with the unit ratio of C1 to C2 (now five units
+       and a 60 fF trim against eight and a 60 fF trim, on the extracted core).
      - buffer_flatness (project row) at every corner; trim prints q_biquad beside the Q at OUT
    * - R4
      - Code steps grew from 4.0 % to 6.0 % at tt, so half a step nearly filled the fo window at ss_hot.

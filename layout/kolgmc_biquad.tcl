@@ -3,7 +3,8 @@
 
 # SIZES
 set cap_unit 10.32
-set cap_trim 5.3
+set cap_trim_a 5.3
+set cap_trim_b 5.3
 set cap_pitch_x 14.1
 set cap_pitch_y 18.0
 set res_width 1.41
@@ -34,6 +35,9 @@ set loop_split 2
 set replica {5 1}
 set triode {0.84 1}
 set miller 10.3
+set zero_length 4
+set tail_out {32 2}
+set tail_out_fingers 4
 
 set output build/layout/kolgmc_biquad.gds
 if {[info exists env(LAYOUT_CELL)]} {set only $env(LAYOUT_CELL)} else {set only ""}
@@ -366,7 +370,7 @@ proc isolated_well {b vdd_rail} {
 # meet on an m3 trunk at the left, and the ports' trunks run to the bottom edge.
 proc transconductor {name slices joined} {
     global quad quad_split mirror mirror_split sink sink_fingers follower follower_fingers
-    global nls_copy nls_copy_fingers cascode_sink cascode_sink_fingers tail tail_fingers
+    global nls_copy nls_copy_fingers cascode_sink cascode_sink_fingers tail tail_fingers tail_out tail_out_fingers
     global pair pair_split loop_mirror loop_split replica triode miller
     global rails channel_bottom row_boxes bounds trunk_pitch rail_reach alias quiet ports port_x
     set rails {}
@@ -391,6 +395,7 @@ proc transconductor {name slices joined} {
     set pair_unit [units p $pair $pair_split]
     set loop_unit [units n $loop_mirror $loop_split]
     set tail_cell [fingered p $tail $tail_fingers]
+    set tail_out_cell [fingered p $tail_out $tail_out_fingers]
     set replica_cell [fingered p $replica 1]
     set triode_cell [fingered p $triode 1]
     set sink_cell [fingered n $sink $sink_fingers]
@@ -422,7 +427,7 @@ proc transconductor {name slices joined} {
 
     # Tails and cascode bias
     set bias [list \
-        [list $tail_cell PT PT VDD] [list $tail_cell PT T1 VDD] [list $tail_cell PT T2 VDD] \
+        [list $tail_cell PT PT VDD] [list $tail_out_cell PT T1 VDD] [list $tail_out_cell PT T2 VDD] \
         [list $replica_cell PC PC PX] [list $triode_cell PC PX VDD]]
     set above [row $above [list [list $x [with_taps n VDD $bias]]] {PT T1 T2 PC PX VDD} {} ]
     lappend pmos_boxes {*}$row_boxes
@@ -488,21 +493,28 @@ proc transconductor {name slices joined} {
     set bottom [expr {$channel_bottom - 1.0}]
     isolated_well [union $quad_boxes] [dict get $above VDD]
 
-    # Miller capacitor to the right of the substrate rows
-    set mx [expr {$right + 8.0}]
+    # Miller capacitor to the right of the substrate rows, and its zero resistor in the gap before it, standing
+    # above the channel: the lower head drops to the Y rail, the upper head rises to m4 and the top plate.
+    set rx [expr {$right + 3.0}]
+    set ry [expr {$miller_top + 9.0}]
+    place zero $rx $ry
+    vwire m1 $rx $miller_top [expr {$ry - 3.0}] 0.23
+    via 1 2 $rx $miller_top
+    via 1 4 $rx [expr {$ry + 3.0}]
+    lassign $bounds(miller) bx0 by0 bx1 by1
+    set mx [expr {$rx + 3.0 - $bx0}]
     set my $miller_y
     place miller $mx $my
-    lassign $bounds(miller) bx0 by0 bx1 by1
+    vwire m4 $rx [expr {$my + 2.5}] [expr {$ry + 3.0}] 0.6
+    hwire m4 [expr {$my + 2.5}] [expr {$rx - 0.3}] [expr {$mx + $bx0 + 2.0}] 0.6
     hwire m3 $my [expr {$mx + $bx1 - 0.5}] [expr {$mx + $bx1 + 1.0}] 0.6
     via 2 3 [expr {$mx + $bx1 + 1.0}] $my
-    via 2 4 [expr {$mx + $bx0 - 1.5}] $miller_top
-    hwire m4 $miller_top [expr {$mx + $bx0 - 1.5}] [expr {$mx + $bx0 + 2.0}] 0.6
     set right [expr {$mx + $bx1 + 2.0}]
 
     # Rails and trunks; each rail runs from its trunk to its last drop.
     set rail_reach($miller_vs) $right
     set key [format %.3f $miller_top]
-    set rail_reach($key) [expr {max($rail_reach($key), $mx + $bx0 - 1.5)}]
+    set rail_reach($key) [expr {max($rail_reach($key), $rx)}]
     foreach {net y} $rails {
         set key [format %.3f $y]
         set x0 [expr {[dict get $trunk_x $net] - 0.3}]
@@ -523,8 +535,10 @@ proc transconductor {name slices joined} {
 
 # CELLS
 device cap_unit sky130_fd_pr__cap_mim_m3_1 [list w $cap_unit l $cap_unit]
-device cap_trim sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim l $cap_trim]
+device cap_trim_a sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim_a l $cap_trim_a]
+device cap_trim_b sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim_b l $cap_trim_b]
 device miller sky130_fd_pr__cap_mim_m3_1 [list w $miller l $miller]
+device zero sky130_fd_pr__res_high_po_0p35 [list l $zero_length guard 0]
 set res_top_segment [expr {$res_top_length / double($res_segments)}]
 set res_bottom_segment [expr {$res_bottom_length / double($res_segments)}]
 device res_top sky130_fd_pr__res_high_po_1p41 \
@@ -570,9 +584,10 @@ proc tap_bus {net x} {
 }
 
 # CAPACITOR ARRAY
-# Seven by five units: a checkerboard of eight B and six A units in the middle five by three, with a dummy
-# at its centre, ringed by dummies whose plates both sit on VSS. Top plates reach m5 lines that run in the
-# gaps between rows, A above its units and B below, so no line crosses the other net's plate.
+# Seven by five units: a checkerboard of eight B and five A units in the middle five by three, with A at its
+# centre and dummies at the two ends of the middle row, ringed by dummies whose plates both sit on VSS. Top
+# plates reach m5 lines that run in the gaps between rows, A above its units and B below, so no line crosses
+# the other net's plate.
 set line_offset 3.5
 set line_width 1.8
 set line_gap 7.2
@@ -585,7 +600,7 @@ for {set column 0} {$column < 7} {incr column} {
         set x [expr {$column * $cap_pitch_x}]
         set y [expr {$row * $cap_pitch_y}]
         place cap_unit $x $y
-        if {$column == 0 || $column == 6 || $row == 0 || $row == 4 || ($column == 3 && $row == 2)} {
+        if {$column == 0 || $column == 6 || $row == 0 || $row == 4 || ($row == 2 && ($column == 1 || $column == 5))} {
             set edge [expr {$x + $cap_unit / 2}]
             rect m4 [expr {$edge - 1.1}] [expr {$y - 1.0}] [expr {$edge + 0.6}] [expr {$y + 1.0}]
             continue
@@ -623,11 +638,17 @@ via 2 5 $array_right $b_rail
 tap_bus A 0
 tap_bus B $array_right
 
-# Node B trim beside the array
-lassign $bounds(cap_trim) tx0 ty0 tx1 ty1
-set trim_x [expr {$array_right + $ux1 + 1.5 - $tx0}]
+# Trims beside the array: node A's on the left, on A's spine, and node B's on the right, on B's
+lassign $bounds(cap_trim_a) tx0 ty0 tx1 ty1
+set trim_a_x [expr {$ux0 - 1.5 - $tx1}]
 set trim_y [expr {$cap_pitch_y}]
-place cap_trim $trim_x $trim_y
+place cap_trim_a $trim_a_x $trim_y
+rect m3 [expr {$trim_a_x + $tx0}] [expr {$trim_y + $ty0}] -6 [expr {$trim_y + $ty1}]
+via 4 5 [expr {$trim_a_x - 1.0}] $trim_y
+hwire m5 $trim_y [expr {$trim_a_x - 1.0}] 0 $line_width
+lassign $bounds(cap_trim_b) tx0 ty0 tx1 ty1
+set trim_x [expr {$array_right + $ux1 + 1.5 - $tx0}]
+place cap_trim_b $trim_x $trim_y
 rect m3 [expr {$array_right + 6}] [expr {$trim_y + $ty0}] [expr {$trim_x + $tx1}] [expr {$trim_y + $ty1}]
 via 4 5 [expr {$trim_x - 1.0}] $trim_y
 hwire m5 $trim_y $array_right [expr {$trim_x}] $line_width

@@ -9,15 +9,16 @@ xm13 VY NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169
 * V_S GENERATOR
 xm22 PT NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ I11 into the tail diode, so the loop tracks the code
 xm20 PT PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2 $ tail reference diode, Vdsat under 0.65 V at code 31
-xm23 T1 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2 $ tail of the VX pair, I11
-xm24 T2 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=9.6 as=9.6 pd=33.2 ps=33.2 $ tail of the VY pair, I11
+xm23 T1 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=19.2 as=19.2 pd=65.2 ps=65.2 $ tail of the VX pair, 2 I11: the pairs' gm sets the V_S loop's speed, which HD2 at ff_cold needs
+xm24 T2 PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=19.2 as=19.2 pd=65.2 ps=65.2 $ tail of the VY pair, 2 I11
 xm15 Y VX T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ own n-well at the tail, 40 um2 for a V_S offset near 2 mV
 xmfb17 DM VS T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ feedback side, matched to xm15
 xmfb16 DM VS T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ feedback side, matched to xm18
 xm18 Y VY T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ own n-well at the tail
 xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror diode, 24 um2 for matching
 xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror output, drives the sink gates
-xcc Y VS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF Miller capacitor, for 48 degrees or more of V_S loop margin on the extracted core; bottom plate on the low-impedance VS
+xcc YC VS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF Miller capacitor, bottom plate on the low-impedance VS
+xrz Y YC VSS sky130_fd_pr__res_high_po_0p35 l=4 $ 5 kOhm in series: a left-half-plane zero near the V_S pole, for 48 degrees or more of margin with the doubled tails
 
 * MIRROR CASCODE BIAS
 xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=19.2 l=2 ad=11.52 as=11.52 pd=39.6 ps=39.6 $ I11 x 8/35, one quad unit's current, so PC tracks the code

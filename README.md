@@ -8,7 +8,7 @@ trim code, and drives the ADC's sampling network (500 Ohm in series with 1 pF) t
 The filter is a biquad of three balanced-output transconductors (BOTAs) and two grounded MIM capacitors. Each
 BOTA linearises a saturated NMOS quad by driving its common source with a generated V_S that tracks the input
 sum, so that its transconductance is G = 2 K1 (VC - VT). All three share one tuning voltage VC. G1 is seven
-unit slices against G's five, and C1 is six MIM units against C2's eight, so Q is set by device and unit
+unit slices against G's five, and C1 is five MIM units and a trim against C2's eight and a trim, so Q is set by device and unit
 ratios and does not move with the code. The core (G1, G2, G3, C1, C2) is drawn, and every filter bench
 simulates its extracted netlist.
 
