@@ -30,8 +30,8 @@ set tail {16 2}
 set tail_fingers 2
 set pair {20 2}
 set pair_split 4
-set loop_mirror {12 2}
-set loop_split 2
+set loop_mirror {24 2}
+set loop_split 4
 set replica {5 1}
 set triode {0.84 1}
 set miller 10.3

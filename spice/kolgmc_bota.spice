@@ -15,8 +15,8 @@ xm15 Y VX T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.
 xmfb17 DM VS T1 T1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ feedback side, matched to xm15
 xmfb16 DM VS T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ feedback side, matched to xm18
 xm18 Y VY T2 T2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ own n-well at the tail
-xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror diode, 24 um2 for matching
-xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ mirror output, drives the sink gates
+xm19 DM DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=14.4 as=14.4 pd=49.2 ps=49.2 $ mirror diode, 48 um2 for matching; twice the tails' width keeps DM low enough for the feedback pair at fs_hot
+xm21 Y DM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=14.4 as=14.4 pd=49.2 ps=49.2 $ mirror output, drives the sink gates
 xcc YC VS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 220 fF Miller capacitor, bottom plate on the low-impedance VS
 xrz Y YC VSS sky130_fd_pr__res_high_po_0p35 l=4 $ 5 kOhm in series: a left-half-plane zero near the V_S pole, for 48 degrees or more of margin with the doubled tails
 
