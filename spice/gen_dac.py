@@ -7,15 +7,18 @@ import sys
 # TAP PLACEMENT
 # fo in MHz against the tap ratio (a fraction of VDD - V_R) at each corner, from the trim bench on a probe
 # string with ratios PROBE_LOW (PROBE_HIGH / PROBE_LOW)^(k/31) (make probe). Each curve stops at the last
-# probe tap where fo still rises in a regular step, since above it the quad sinks leave saturation.
+# probe tap where fo still rises in a regular step, since above it the quad sinks leave saturation. A step is
+# regular when fo rises and the step is at most JUMP times the one before: the steps grow about threefold from
+# the lowest taps to the top, so a step is judged against its neighbour, not against the curve's median.
 PROBE_LOW = 0.012
 PROBE_HIGH = 0.26
+JUMP = 1.25
 PROBE_MHZ = {}
-PROBE_MHZ["ff_cold"] = [6.0346, 6.2907, 6.5731, 6.8925, 7.2522, 7.6562, 8.1087, 8.616, 9.1853, 9.8251, 10.5453, 11.3463, 12.2377, 13.2443, 14.3593, 15.602, 16.9863, 18.5099, 20.1991, 22.0441, 24.0629, 26.2503, 28.6072, 31.0942, 33.602, 35.5658, 37.0899, 39.1851]
-PROBE_MHZ["fs_hot"] = [1.5263, 1.5782, 1.6354, 1.7017, 1.7775, 1.8622, 1.9593, 2.0708, 2.1986, 2.3455, 2.5163, 2.7069, 2.9276, 3.183, 3.472, 3.8051, 4.1833, 4.6107, 5.0966, 5.645, 6.2559, 6.9398, 7.7045, 8.5573, 9.5054, 10.5549, 11.7821]
-PROBE_MHZ["ss_cold"] = [2.6163, 2.7313, 2.8616, 3.0097, 3.1779, 3.3688, 3.5854, 3.832, 4.1135, 4.4364, 4.8007, 5.2154, 5.6847, 6.2125, 6.8091, 7.483, 8.2295, 9.0704, 10.0125, 11.0438, 12.1908, 13.4586, 14.8343, 16.3132, 17.8648, 19.209, 20.2734, 21.3754, 22.5618, 23.7939, 24.2487]
-PROBE_MHZ["ss_hot"] = [1.6585, 1.7117, 1.773, 1.8405, 1.9185, 2.0077, 2.1083, 2.2224, 2.3531, 2.503, 2.6739, 2.8682, 3.0902, 3.3467, 3.6344, 3.966, 4.3375, 4.7626, 5.237, 5.7698, 6.3699, 7.0364, 7.7723, 8.5866, 9.4716, 10.329, 11.0329, 11.6971, 12.4625, 13.6969, 14.4479]
-PROBE_MHZ["tt"] = [2.9517, 3.0618, 3.1884, 3.3297, 3.4885, 3.6692, 3.874, 4.106, 4.3691, 4.6678, 5.0076, 5.3876, 5.8161, 6.3057, 6.848, 7.4655, 8.1504, 8.9284, 9.7828, 10.7439, 11.8105, 12.9817, 14.2771, 15.6743, 17.1421, 18.4728, 19.491, 20.5505, 22.1313]
+PROBE_MHZ["ff_cold"] = [6.0016, 6.2537, 6.5359, 6.8549, 7.2142, 7.6175, 8.0693, 8.5758, 9.1443, 9.7832, 10.5025, 11.307, 12.1973, 13.2025, 14.3198, 15.5598, 16.9446, 18.4627, 20.1495, 21.9842, 23.9962, 26.1662, 28.5106, 30.971, 33.4516, 35.3851, 36.8569, 38.5669, 40.6126, 41.7168]
+PROBE_MHZ["fs_hot"] = [1.5117, 1.5621, 1.6196, 1.686, 1.7598, 1.8442, 1.941, 2.0517, 2.1787, 2.3244, 2.4938, 2.6852, 2.904, 3.159, 3.4465, 3.7797, 4.1552, 4.5827, 5.0689, 5.6158, 6.2257, 6.9103, 7.6757, 8.5292, 9.4777, 10.5212, 11.6901, 13.1508]
+PROBE_MHZ["ss_cold"] = [2.5938, 2.7085, 2.8382, 2.9851, 3.151, 3.3408, 3.5573, 3.8019, 4.0811, 4.401, 4.7661, 5.1773, 5.6471, 6.1711, 6.768, 7.4373, 8.1841, 9.0247, 9.9606, 10.9906, 12.1351, 13.3992, 14.7626, 16.2345, 17.7743, 19.1083, 20.1598, 21.2372, 22.3565, 23.1262]
+PROBE_MHZ["ss_hot"] = [1.6434, 1.697, 1.7569, 1.8245, 1.9024, 1.9907, 2.0899, 2.2035, 2.3335, 2.4824, 2.6532, 2.8475, 3.068, 3.3226, 3.611, 3.9405, 4.3126, 4.7382, 5.2105, 5.744, 6.3447, 7.0086, 7.7447, 8.5585, 9.4408, 10.2949, 10.993, 11.6461, 12.3617, 13.1175, 13.7747]
+PROBE_MHZ["tt"] = [2.9282, 3.0386, 3.165, 3.3036, 3.4621, 3.6423, 3.8463, 4.0774, 4.3393, 4.6365, 4.9745, 5.3563, 5.783, 6.2704, 6.8145, 7.4298, 8.1164, 8.892, 9.7475, 10.7092, 11.7719, 12.9423, 14.236, 15.6254, 17.0892, 18.4092, 19.4143, 20.4277, 21.56, 22.7841]
 # Spare reach beyond the window. At the fast end it must hold mismatch, which moved ff_cold's code 0 by up
 # to 10 % over CI's five seeds (offsets weigh most where VC - VT is least): 5 % puts code 0 at 9.24 MHz. At
 # the slow end only the nominal span row needs it, since a seed whose code 31 falls into the window still
@@ -191,8 +194,7 @@ def read_probe(folder):
         corner = os.path.basename(runs)
         fo = [f3db(*read_ac(os.path.join(runs, f"ac_{k}.txt"))) / 1e6 for k in range(TAPS)]
         steps = [math.log(fo[k] / fo[k - 1]) for k in range(1, TAPS)]
-        usual = sorted(steps)[len(steps) // 2]
-        last = next((k for k in range(1, TAPS) if not 0 < steps[k - 1] < 1.5 * usual), TAPS)
+        last = next((k for k in range(1, TAPS) if not 0 < steps[k - 1] < JUMP * (steps[k - 2] if k > 1 else steps[0])), TAPS)
         curves[corner] = [round(value, 4) for value in fo[:last]]
     if sorted(curves) != sorted(PROBE_MHZ):
         raise SystemExit(f"gen_dac: probe runs in {folder} give corners {sorted(curves)}, not {sorted(PROBE_MHZ)}")
