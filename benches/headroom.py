@@ -14,9 +14,10 @@ TOP_NODES = ["xtop.ins", "xtop.vcm", "xtop.a", "xtop.b", "out", "xtop.vc", "xtop
 MAGIC_DEVICE = re.compile(r"x\d+$")
 
 # Devices that sit in triode by design (the DAC's switches, the cascode bias's top device), and the output
-# leg that drives only a dummy load, by label in schematic and in extracted naming.
-TRIODE = re.compile(r"^xdac_|_xm27$|^xbiquad_xg\d_px_")
-DUMMY_SIDE = re.compile(r"^x(g1|g2)_xm8c?$|^xg3_xm6c?$|^xbiquad_(dum\d|xg[12]_s8|xg3_s6)_")
+# leg that drives only a dummy load, by label in schematic and in extracted naming. An extracted device is
+# labelled by its two channel nets in alphabetical order and then its gate.
+TRIODE = re.compile(r"^xdac_|_xm27$|^xbiquad_vdd_xg\d_px_xg\d_pc$")
+DUMMY_SIDE = re.compile(r"^x(g1|g2)_xm8c?$|^xg3_xm6c?$|^xbiquad_(\w+_)?(dum\d|xg[12]_s8|xg3_s6)_")
 
 
 def stage_node(stage, node):
@@ -42,14 +43,16 @@ def subcircuits(text):
 
 def transistors(cells, cell="kolgmc_top", path="xtop"):
     """(hierarchical name, n or p, label) of every 5 V MOS below CELL. A device of an extracted cell is
-    labelled by its drain and gate nets, since the extraction numbers the devices."""
+    labelled by its channel nets, in alphabetical order since the extraction may list either first, and its
+    gate, since the extraction numbers the devices."""
     found = []
     for words in cells.get(cell, []):
         model = words[-1].lower()
         name = f"{path}.{words[0].lower()}"
         kind = FET.match(model)
         if kind and MAGIC_DEVICE.match(words[0].lower()):
-            found.append((name, kind[1], f"{role(path)}_{words[1].lower()}_{words[2].lower()}"))
+            channel = "_".join(sorted((words[1].lower(), words[3].lower())))
+            found.append((name, kind[1], f"{role(path)}_{channel}_{words[2].lower()}"))
         elif kind:
             found.append((name, kind[1], role(name)))
         elif model in cells:

@@ -3,7 +3,8 @@ kolgmc datasheet
 
 kolgmc is a second-order gm-C lowpass whose -3 dB frequency is trimmed to 10 MHz by a 5-bit code. It is built
 on SKY130's 5 V devices and runs from 3.0 to 3.6 V over -40 to 85 C. Every figure below comes from the
-sign-off run that ``.ci/run`` made on a clean clone of commit ab23e99. The whole filter is simulated with the
+sign-off runs ``signoff run signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml`` on commit
+62251c4. The whole filter is simulated with the
 core (G1, G2, G3, C1, C2) drawn and extracted by Magic, its wiring and well junctions included, and the other
 blocks on their schematics with junction areas and estimated wire loads. The README's results table sets
 these figures beside those of the schematic core (the run of commit a072f40). No figure comes from the
@@ -71,70 +72,71 @@ Frequency and Q
      - 2
      - 30
    * - fo at the best code (MHz)
-     - 9.87
+     - 9.85
+     - 10.02
      - 10.06
-     - 10.10
      - 10.11
-     - 10.18
+     - 10.14
    * - fo at code 0 (MHz)
-     - 4.39
-     - 2.37
-     - 4.13
+     - 4.38
+     - 2.36
+     - 4.12
      - 9.20
-     - 2.22
+     - 2.21
    * - fo at code 31 (MHz)
-     - 18.66
-     - 10.45
-     - 19.39
-     - 35.82
-     - 10.73
+     - 18.59
+     - 10.42
+     - 19.29
+     - 35.64
+     - 10.69
    * - largest step between codes (%)
-     - 5.06
+     - 5.05
      - 5.19
-     - 5.47
-     - 4.89
+     - 5.45
+     - 4.86
      - 5.45
    * - smallest step between codes (%)
-     - 3.22
-     - 3.92
-     - 3.07
-     - 2.34
-     - 4.52
+     - 3.24
+     - 3.95
+     - 3.14
+     - 2.39
+     - 4.58
    * - lowest Q over 32 codes, at OUT
-     - 0.731
-     - 0.714
-     - 0.720
-     - 0.742
-     - 0.717
+     - 0.702
+     - 0.683
+     - 0.691
+     - 0.715
+     - 0.684
    * - highest Q over 32 codes, at OUT
-     - 0.742
-     - 0.725
-     - 0.733
-     - 0.765
-     - 0.724
+     - 0.706
+     - 0.686
+     - 0.695
+     - 0.729
+     - 0.688
    * - the biquad's own Q (B against INS), best code
-     - 0.741
-     - 0.721
-     - 0.731
-     - 0.767
-     - 0.724
+     - 0.708
+     - 0.690
+     - 0.697
+     - 0.730
+     - 0.693
    * - OUT against B, worst over codes to 20 MHz (dB)
      - 0.038
-     - 0.051
+     - 0.052
      - 0.028
      - 0.026
-     - 0.056
+     - 0.058
    * - INS against IN, worst over codes to 20 MHz (dB)
+     - 0.075
+     - 0.117
      - 0.069
-     - 0.122
-     - 0.063
-     - 0.131
-     - 0.127
+     - 0.137
+     - 0.124
 
-Over 30 mismatch seeds at tt, the lowest Q over all codes was 0.690 and the highest 0.797, so two seeds miss
-q_high_mismatch (0.7777), both at code 0; the row is on the pending list. fo at the best code over the seeds
-was 9.78 to 10.21 MHz at tt, 9.77 to 10.14 MHz over 5 seeds at ff_cold and 9.90 to 10.09 MHz over 5 at
-ss_hot. The 100-seed run has not been made.
+Over 30 mismatch seeds at tt, the lowest Q over all codes was 0.630 and the highest 0.776, both at code 0,
+so one seed misses q_low_mismatch (0.6363); the row is on the pending list. Q's sigma over the seeds is 0.030
+at code 0 and 0.013 at the best code. fo at the best code over the seeds was 9.78 to 10.23 MHz at tt, 9.79 to
+10.14 MHz over 5 seeds at ff_cold and 9.90 to 10.11 MHz over 5 at ss_hot. The 100-seed run has not been
+made.
 
 .. image:: trim_map.png
 
@@ -153,31 +155,31 @@ Linearity, noise and supply
      - ff_cold
      - fs_hot
    * - THD, 400 mVpp at 2 MHz (dB)
-     - -44.2
-     - -39.7
-     - -40.4
-     - -36.8
-     - -48.2
-   * - HD2 (dB)
-     - -44.2
+     - -45.6
      - -40.1
-     - -40.5
-     - -37.1
-     - -48.5
+     - -41.7
+     - -39.5
+     - -49.1
+   * - HD2 (dB)
+     - -45.7
+     - -40.4
+     - -41.7
+     - -39.8
+     - -49.5
    * - HD3 (dB)
-     - -63.8
-     - -50.8
-     - -60.0
-     - -49.7
-     - -61.0
+     - -64.7
+     - -51.0
+     - -60.7
+     - -53.1
+     - -60.2
    * - output noise, 10 kHz to 20 MHz (uVrms)
-     - 241
-     - 258
-     - 200
-     - 212
-     - 259
+     - 239
+     - 256
+     - 198
+     - 209
+     - 256
    * - supply current at 3.3 V (mA)
-     - 2.94
+     - 3.08
      - 
      - 
      - 
@@ -211,23 +213,23 @@ Stability and main function
      - 6.46
      - 3.75
    * - V_S loop phase margin, worst of G1 to G3 and four codes (deg)
-     - 50.1
-     - 50.7
-     - 52.6
-     - 48.9
-     - 51.2
+     - 48.8
+     - 48.7
+     - 50.8
+     - 47.9
+     - 47.8
    * - V_S loop unity-gain frequency at the best code (MHz)
-     - 36.8
-     - 46.0
-     - 38.9
-     - 27.9
-     - 44.6
+     - 50.9
+     - 65.5
+     - 56.3
+     - 39.8
+     - 63.5
    * - main: gain at 1 MHz less gain at 30 MHz (dB)
-     - 19.80
-     - 19.08
-     - 19.15
-     - 20.24
-     - 18.96
+     - 19.26
+     - 18.65
+     - 18.65
+     - 19.36
+     - 18.51
 
 The main bench ramps the supply from 0 and applies tones at 1 and 30 MHz through the 1 kOhm source. Each V_S
 loop is opened at the gates of its feedback pair, with A and B held at AC ground by bench capacitors. The
@@ -236,11 +238,12 @@ vcbuf loop is opened at its feedback gates with its real load.
 Drawn core
 ----------
 
-The core (G1, G2, G3, C1 of six and C2 of eight 219 fF MIM units, the node-B trim and the dummy loads) is
-drawn by layout/kolgmc_biquad.tcl from the kit's device generators. It measures 657 by 234 um (153,893 um2),
-with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match. Its extracted capacitance is
-557 fF on A and 388 fF on B besides the MIM units, and 716 fF from each quad's p-well to VDD on V_S. Each V_S
-loop has a 220 fF Miller capacitor.
+The core (G1, G2, G3, C1 of five and C2 of eight 219 fF MIM units, a 60 fF trim on each node and the dummy
+loads) is drawn by layout/kolgmc_biquad.tcl from the kit's device generators. It measures 678 by 234 um
+(158,789 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match. Its extracted
+capacitance is 545 fF on A and 387 fF on B besides the MIM units and trims, and 760 fF in all on G2's V_S,
+508 fF of it to VDD, mostly the quad's p-well junction. Each V_S loop has a 220 fF Miller capacitor behind a 5 kOhm poly resistor, and
+tails of 2 I11.
 
 .. list-table::
    :header-rows: 1
@@ -252,17 +255,17 @@ loop has a 220 fF Miller capacitor.
      - ff_cold
      - fs_hot
    * - core Q, B against INS, drawn core extracted
-     - 0.733
-     - 0.716
+     - 0.701
+     - 0.685
+     - 0.691
      - 0.724
-     - 0.760
-     - 0.718
+     - 0.687
    * - NLS current for fo nearest 10 MHz (uA)
-     - 23.9
-     - 45.0
-     - 21.9
-     - 11.1
-     - 42.3
+     - 24.0
+     - 45.2
+     - 22.2
+     - 11.2
+     - 42.7
 
 .. image:: layout.png
 

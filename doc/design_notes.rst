@@ -327,8 +327,8 @@ With the 150 fF Miller capacitor the V_S loop's phase margin on the extracted co
 The quad p-well's 716 fF sits on V_S, whose pole is the quad's summed transconductance over that capacitance,
 and the estimate had given it about a fifth of that. At 180 fF the worst margin was 45.6 degrees (ff_cold), at
 200 fF 47.2 and at 220 fF 48.8, with the best code's unity-gain frequency at 28 to 46 MHz. The Miller
-capacitor is 220 fF (w = l = 10.3 um). A smaller p-well or a zero in the compensation would give the speed
-back; neither is drawn yet.
+capacitor is 220 fF (w = l = 10.3 um). A zero resistor and doubled tails later gave some of the speed back
+(THD at ff_cold on the extracted core); a smaller p-well is not drawn.
 
 Code map on the extracted core
 ------------------------------
@@ -343,6 +343,13 @@ by -1 to +2 %). Only the fast end needs room for that, since a seed whose code 3
 has a best code in it. The map now keeps 5 % below the window at ff_cold and 1 % above it at ss_hot: code 0
 at ff_cold is 9.20 MHz, code 31 at ss_hot 10.45 MHz, the largest step 5.47 % (ss_cold), and 30 seeds each at
 ff_cold and ss_hot give fo at the best code from 9.77 to 10.14 MHz.
+
+With the doubled V_S tails the map was probed again. gen_dac.py cut each probe curve at its first step larger
+than 1.5 times the curve's median step, but a curve's steps grow about threefold from the lowest taps to the
+top, so that rule cut ss_hot's regular curve at 7.0 MHz and would have kept a jump. A step now counts as
+regular when fo rises and the step is at most 1.25 times the one before; fs_hot's curve ends at 13.2 MHz, below
+its jump to 15.6 MHz. The new map (the trim runs of this revision on the extracted core) puts code 0 at
+ff_cold at 9.20 MHz and code 31 at ss_hot at 10.42 MHz, with the largest step 5.45 % (fs_hot).
 
 Q over mismatch on the extracted core
 -------------------------------------
@@ -366,14 +373,48 @@ exceed it (up to 0.812).
   0 and 18.78 MHz at code 31 (4.39 and 18.66 before), the largest step 5.05 %; core_q is 0.702 at 23.6 uA of
   NLS (23.9 before). Over the 30 seeds at tt the highest Q is 0.764 (seed 5) and the lowest 0.649 (seed 26),
   both inside 0.6363 to 0.7777 (``signoff sim signoff/kolgmc.toml trim --corner tt --samples 30``).
+- After the V_S loop's change (doubled tails, zero resistor, wider loop mirror: THD at ff_cold below), the
+  seeds fall on other devices, and the same 30 seeds gave 0.630 (seed 14, code 0) to 0.7757 (seed 6, code 0)
+  in the sign-off run of this revision (``signoff run signoff/kolgmc.toml``), so q_low_mismatch misses by
+  0.006 and q_high_mismatch holds by 0.002. Over the seeds Q has a sigma of 0.030 at code 0, 0.021 at code 8,
+  0.013 at the best code and 0.006 at code 31: the spread falls as the overdrive rises, so it comes from
+  offsets (followers, their current copies, the V_S pairs and loop mirror) against VC - VT. Even with the mean at
+  the window's centre, 0.071 of room is 2.4 sigma at code 0, and a set of 30 seeds crosses one edge or the
+  other in about four of ten draws.
+
+Centring cannot fix this; only a smaller sigma at the low codes can. Q = sqrt(G2 G3 C1 / C2) / G1, so G1's
+error counts twice as much as G2's or G3's. G1's followers, their copies, the V_S pairs and the loop mirror at
+twice the area (and the followers' current with them, so that the overdrive stays) would take the sigma at
+code 0 to about 0.021. That is not drawn yet, and q_low_mismatch stays open (signoff/pending).
 
 THD at ff_cold on the extracted core
 ------------------------------------
 
-THD at ff_cold is -36.1 to -37.7 dB on the extracted core (-36.8 dB at code 2 in CI with the final map), against -39.8 dB on the schematic core with estimates,
-almost all HD2. The input level shift is clean (HD2 at INS -84 dB); HD2 arises in the biquad, where G3 takes
-B's full swing single-ended, so its quad's common mode moves with half of it while the V_S loop follows. At
-ff_cold the quad runs at its lowest overdrive. The faster loop helps: with 150 fF THD was -37.7 dB at
-code 1, with 200 fF -36.9 dB and with 220 fF -36.6 dB at code 1 and -37.0 dB at code 3 of the new map. The
-margin row of the V_S loop sets the Miller capacitor, so the row stays open (signoff/pending) until a
-smaller V_S capacitance or a compensation zero gives the loop its speed back.
+THD at ff_cold was -36.1 to -37.7 dB on the extracted core (-36.8 dB at code 2 in the CI run of ab23e99),
+against -39.8 dB on the schematic core with estimates, almost all HD2. The input level shift is clean (HD2 at
+INS -84 dB); HD2 arises in the biquad, where G3 takes B's full swing single-ended, so its quad's common mode
+moves with half of it while the V_S loop follows (the design review's DR7: HD2 of about (f/fu) vd/(4 Vov)).
+At ff_cold the quad runs at its lowest overdrive, and the loop crossed unity at only 28 MHz at the best code.
+With 150 fF of Miller capacitance THD was -37.7 dB at code 1, with 200 fF -36.9 dB and with 220 fF -36.6 dB,
+but the margin row needs 220 fF.
+
+The attempts below ran the thd and vsloop benches at ff_cold on the extracted netlist of the core, with the
+sizes changed in a copy of the netlist and of the schematic and the resistor added as an ideal element (the
+runs behind them are not kept):
+
+- Attempt 1: a 5 kOhm resistor in series with the 220 fF Miller capacitor. The margin at ff_cold rose from
+  48.9 to 56.7 degrees, but the best code's unity-gain frequency stayed at 28 MHz and THD at -37.0 dB: at
+  code 2 the loop's speed is set by the pairs' transconductance against the sink gates on Y, not by the
+  Miller capacitor. Trading the margin back for speed (120 fF with 8 kOhm) gave 32.7 MHz and -38.6 dB, but
+  43.8 degrees at code 31. Not kept alone.
+- Attempt 2: the tails of the V_S pairs at 2 I11 (w = 32 um against the 16 um tail diode). 39.4 MHz and
+  -39.4 dB at ff_cold, but 42.7 degrees. Not kept alone.
+- Attempt 3, kept: both, with the 220 fF capacitor and 5 kOhm (``sky130_fd_pr__res_high_po_0p35``,
+  l = 4 um, drawn beside each Miller capacitor). On the ideal-resistor copy: 49.0 degrees or more at every
+  corner, 40 to 64 MHz at the best code, THD -39.4 dB at ff_cold and -41.6 dB at ss_cold. Drawn, the doubled
+  tails raised DM, the loop mirror's diode, until at fs_hot the feedback side of the pairs left saturation at
+  the top taps, and fo jumped there (10.9 to 14.3 MHz between two probe taps). The loop mirror (xm19, xm21) is
+  now twice as wide, at its old density, and the fs_hot curve rises regularly to 13.2 MHz.
+
+The doubled tails add 2 I11 to each of the three transconductors. The loop's unity-gain frequency is still
+below the 100 MHz that DR7 asks (signoff/pending, dr7_vs_ugf).

@@ -57,9 +57,9 @@ column names what covers each case in this revision.
      - A V_S loop of 60 MHz unity gain adds about -38 dB of HD2 in G3 at ff_cold.
      - Degrades thd
      - V_S loop unity-gain frequency of 100 MHz or more at the best code.
-     - vs_loop_pm; vsloop prints ugf_best_mhz, 28 to 46 MHz on the extracted core with the 220 fF Miller
-       capacitor, so open (dr7_vs_ugf); thd at ff_cold, -37.0 dB on the extracted core as this case
-       foresaw, open (signoff/pending)
+     - vs_loop_pm; vsloop prints ugf_best_mhz, 40 to 65 MHz on the extracted core with tails at 2 I11 and a
+       5 kOhm zero resistor beside the 220 fF Miller capacitor, so the 100 MHz fix is open (dr7_vs_ugf);
+       thd at ff_cold is met on the extracted core (-39.5 dB, signoff run of this revision)
    * - R1
      - The V_S loop was judged only at the best code, but its second pole follows the code, so a loop that
        passes there can have about 26 degrees at code 0.
@@ -100,8 +100,10 @@ column names what covers each case in this revision.
    * - R6
      - The V_S amplifier's offset set a 3 % sigma of Q at code 0.
      - Blocks q_high_mismatch
-     - V_S pairs of 20/2 and an NMOS mirror of 12/2, vsloop re-run at every corner.
-     - q_low_mismatch and q_high_mismatch (30 seeds at tt)
+     - V_S pairs of 20/2 and an NMOS mirror of 12/2 (24/2 since the tails doubled), vsloop re-run at every
+       corner; C1 as five units and a trim centres Q on the extracted core. Q's sigma at code 0 is still
+       0.030, and q_low_mismatch misses at one of 30 seeds (design notes), open.
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt); q_low_mismatch is on the pending list
    * - R7
      - The isolated wells carried no junction capacitance, which would first appear at extraction.
      - Degrades vs_loop_pm and thd
@@ -109,8 +111,9 @@ column names what covers each case in this revision.
        junction terms (the kit's parasitic diode cards could not be used as they stand, design notes). The
        core is drawn, and every whole-filter bench simulates its extracted netlist, which carries the wells'
        junction capacitance once the quads' deep n-wells were tied to VDD (716 fF on the quad well of G2).
-       That capacitance took the V_S loop's margin to 43 degrees; the Miller capacitor is now 220 fF.
-     - vsloop, thd and trim at every corner on the extracted core; thd at ff_cold is open (signoff/pending)
+       That capacitance took the V_S loop's margin to 43 degrees; the Miller capacitor is now 220 fF, with a
+       5 kOhm zero resistor, and the V_S tails carry 2 I11 for the speed that THD at ff_cold needs.
+     - vsloop, thd and trim at every corner on the extracted core, all met
    * - R8
      - No skewed corner was run; at fs_hot THD was -36.1 dB and code 31 reached 10.53 MHz, and at sf_hot Q at
        code 31 was 0.628.

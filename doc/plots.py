@@ -39,7 +39,7 @@ def main():
     top.legend(fontsize=8)
     top.grid(True, which="both", alpha=0.3)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("kolgmc trim map, schematic, sign-off run")
+    figure.suptitle("kolgmc trim map, extracted core, sign-off run")
     figure.tight_layout()
     figure.savefig(OUT / "trim_map.png", dpi=90)
 
@@ -54,7 +54,7 @@ def main():
     axis.set_ylabel("gain against 100 kHz (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("kolgmc response at the best code, schematic")
+    axis.set_title("kolgmc response at the best code, extracted core")
     figure.tight_layout()
     figure.savefig(OUT / "response.png", dpi=90)
 

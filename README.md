@@ -25,40 +25,45 @@ simulates its extracted netlist.
 
 ## Results
 
-Each cell gives two figures. The first is from `.ci/run` on a clean clone of commit ab23e99 (an empty HOME, a
-copy of the shared folder beside it): the whole filter simulated with the core (G1, G2, G3, C1, C2) drawn and
-extracted by Magic, wiring and well junctions included, and every other block as schematic with its junction
-and wire-load estimates. The second, in brackets, is from the same command on commit a072f40, with the core as
-schematic, junction estimates and the drawn core's wiring on A and B as wire loads, a 150 fF Miller capacitor
-in each V_S loop and the earlier code map.
+Each cell gives two figures. The first is from `signoff run signoff/kolgmc.toml` and `signoff run
+signoff/kolgmc_core.toml` on commit 62251c4: the whole filter simulated with the core (G1, G2, G3, C1, C2)
+drawn and extracted by Magic, wiring and well junctions included, and every other block as schematic with its
+junction and wire-load estimates. The second, in brackets, is from `.ci/run` on commit a072f40, with the core
+as schematic, junction estimates and the drawn core's wiring on A and B as wire loads, six units of C1, a
+150 fF Miller capacitor and single tails in each V_S loop, and an earlier code map. The extracted core of
+commit ab23e99, between the two, is in the design notes (Q over mismatch and THD at ff_cold on the extracted
+core).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| fo at the best code (MHz) | 9.7 to 10.3 | 9.87 (10.08) | 10.06 (10.13) | 10.10 (10.20) | 10.11 (9.96) | 10.18 (10.16) | met |
-| fo at code 0 (MHz) | 9.7 or less | 4.39 (4.43) | 2.37 (2.46) | 4.13 (4.39) | 9.20 (9.04) | 2.22 (2.32) | met |
-| fo at code 31 (MHz) | 10.3 or more | 18.66 (19.17) | 10.45 (10.96) | 19.39 (20.64) | 35.82 (36.35) | 10.73 (11.28) | met |
-| lowest Q over 32 codes | 0.6363 or more | 0.731 (0.703) | 0.714 (0.692) | 0.720 (0.692) | 0.742 (0.712) | 0.717 (0.703) | met |
-| highest Q over 32 codes | 0.7777 or less | 0.742 (0.720) | 0.725 (0.707) | 0.733 (0.712) | 0.765 (0.734) | 0.724 (0.706) | met |
-| Q over 30 mismatch seeds, tt | 0.6363 to 0.7777 | 0.690 to 0.797 (0.674 to 0.775) | | | | | missed by two seeds, pending |
-| fo at the best code, 5 seeds each at ff_cold and ss_hot (MHz) | 9.7 to 10.3 | | 9.90 to 10.09 | | 9.77 to 10.14 | | met |
-| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -44.2 (-46.6) | -39.7 (-40.8) | -40.4 (-41.0) | -36.8 (-39.8) | -48.2 (-50.8) | missed at ff_cold, pending |
-| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 241 (227) | 258 (243) | 200 (188) | 212 (201) | 259 (244) | met |
-| supply current at 3.3 V (mA) | 4 or less | 2.94 (3.02) | | | | | met |
+| fo at the best code (MHz) | 9.7 to 10.3 | 9.85 (10.08) | 10.02 (10.13) | 10.07 (10.20) | 10.12 (9.96) | 10.15 (10.16) | met |
+| fo at code 0 (MHz) | 9.7 or less | 4.38 (4.43) | 2.36 (2.46) | 4.12 (4.39) | 9.20 (9.04) | 2.21 (2.32) | met |
+| fo at code 31 (MHz) | 10.3 or more | 18.59 (19.17) | 10.42 (10.96) | 19.29 (20.64) | 35.64 (36.35) | 10.69 (11.28) | met |
+| lowest Q over 32 codes | 0.6363 or more | 0.702 (0.703) | 0.683 (0.692) | 0.691 (0.692) | 0.715 (0.712) | 0.684 (0.703) | met |
+| highest Q over 32 codes | 0.7777 or less | 0.706 (0.720) | 0.686 (0.707) | 0.695 (0.712) | 0.729 (0.734) | 0.688 (0.706) | met |
+| Q over 30 mismatch seeds, tt | 0.6363 to 0.7777 | 0.630 to 0.776 (0.674 to 0.775) | | | | | low side missed by one seed, pending |
+| fo at the best code, 5 seeds each at ff_cold and ss_hot (MHz) | 9.7 to 10.3 | | 9.90 to 10.11 | | 9.79 to 10.14 | | met |
+| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -45.6 (-46.6) | -40.1 (-40.8) | -41.7 (-41.0) | -39.5 (-39.8) | -49.1 (-50.8) | met |
+| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 239 (227) | 256 (243) | 198 (188) | 209 (201) | 256 (244) | met |
+| supply current at 3.3 V (mA) | 4 or less | 3.08 (3.02) | | | | | met |
 | vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.0 (94.9) | 103.4 (103.3) | 93.4 (93.3) | 95.1 (95.0) | met |
-| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 50.1 (51.4) | 50.7 (51.4) | 52.6 (53.5) | 48.9 (51.4) | 51.2 (51.8) | met |
-| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.80 (19.21) | 19.08 (18.83) | 19.15 (18.79) | 20.24 (19.86) | 18.96 (18.88) | met |
-| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.733 (0.732) | 0.716 (0.716) | 0.724 (0.723) | 0.760 (0.758) | 0.718 (0.717) | met |
+| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 48.8 (51.4) | 48.7 (51.4) | 50.8 (53.5) | 47.9 (51.4) | 47.8 (51.8) | met |
+| V_S loop unity gain at the best code (MHz) | 100 or more (design review, DR7) | 50.9 | 65.5 | 56.3 | 39.8 | 63.5 | below target, pending |
+| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.26 (19.21) | 18.65 (18.83) | 18.65 (18.79) | 19.36 (19.86) | 18.51 (18.88) | met |
+| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.701 (0.732) | 0.685 (0.716) | 0.691 (0.723) | 0.724 (0.758) | 0.687 (0.717) | met |
 | model fo against transistors (%) | 3 or less | | | | | | not built, pending |
-| project: largest code step (%) | 5.5 or less | 5.06 (5.11) | 5.19 (5.24) | 5.47 (5.49) | 4.89 (4.96) | 5.45 (5.47) | met |
-| project: smallest code step (%) | 0.5 or more | 3.22 (3.28) | 3.92 (3.71) | 3.07 (3.14) | 2.34 (2.72) | 4.52 (4.56) | met |
-| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.069 (0.064) | 0.122 (0.118) | 0.063 (0.061) | 0.131 (0.111) | 0.127 (0.122) | missed, pending |
-| stretch: THD (dB) | -46 or less | -44.2 (-46.6) | -39.7 (-40.8) | -40.4 (-41.0) | -36.8 (-39.8) | -48.2 (-50.8) | missed at four corners |
-| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.39 to 18.66 (4.43 to 19.17) | | | | | met |
+| project: largest code step (%) | 5.5 or less | 5.05 (5.11) | 5.19 (5.24) | 5.45 (5.49) | 4.86 (4.96) | 5.45 (5.47) | met |
+| project: smallest code step (%) | 0.5 or more | 3.24 (3.28) | 3.95 (3.71) | 3.14 (3.14) | 2.39 (2.72) | 4.58 (4.56) | met |
+| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.075 (0.064) | 0.117 (0.118) | 0.069 (0.061) | 0.137 (0.111) | 0.124 (0.122) | missed, pending |
+| stretch: THD (dB) | -46 or less | -45.6 (-46.6) | -40.1 (-40.8) | -41.7 (-41.0) | -39.5 (-39.8) | -49.1 (-50.8) | missed at four corners |
+| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.38 to 18.59 (4.43 to 19.17) | | | | | met |
 
-On the extracted core the quads' p-wells put 716 fF on each V_S node, which cost the V_S loop its margin until
-its Miller capacitor grew to 220 fF; the slower loop is why THD at ff_cold now misses (design notes, THD at
-ff_cold on the extracted core). The drawn core is 657 by 234 um (153,893 um2), with zero DRC errors in Magic's rules and the kit's
-KLayout deck and an LVS match. Both planted faults are caught: a vcbuf Miller capacitor drawn as one unit
+C1 is now five units and a 60 fF trim, so Q sits near the window's centre, but Q's spread over the seeds at
+code 0 (sigma 0.030) still crosses the low edge at one seed of 30 (design notes, Q over mismatch on the
+extracted core). The V_S pairs' tails at 2 I11 and a 5 kOhm zero resistor beside each Miller capacitor made
+the loop faster, which brought THD at ff_cold from -36.8 to -39.5 dB (design notes, THD at ff_cold on the
+extracted core). The drawn core is 678 by 234 um (158,789 um2), with zero DRC errors in Magic's rules and the
+kit's KLayout deck and an LVS match. Both planted faults are caught: a vcbuf Miller capacitor drawn as one unit
 (vcbuf_pm) and an unconnected row of capacitor units in the layout script (LVS).
 
 ![layout](doc/layout.png)
