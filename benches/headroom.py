@@ -50,7 +50,9 @@ def transistors(cells, cell="kolgmc_top", path="xtop"):
         model = words[-1].lower()
         name = f"{path}.{words[0].lower()}"
         kind = FET.match(model)
-        if kind and MAGIC_DEVICE.match(words[0].lower()):
+        if kind and MAGIC_DEVICE.match(words[0].lower()) and words[1].lower() == words[3].lower():
+            continue  # a dummy, drain and source on one net
+        elif kind and MAGIC_DEVICE.match(words[0].lower()):
             channel = "_".join(sorted((words[1].lower(), words[3].lower())))
             found.append((name, kind[1], f"{role(path)}_{channel}_{words[2].lower()}"))
         elif kind:
@@ -94,6 +96,7 @@ def measure():
     devices = transistors(subcircuits(text))
     if not devices:
         raise MeasureError("headroom: no 5 V transistor found below kolgmc_top")
+    labels = {name: label for name, _, label in devices}
     body, files = deck(devices)
     best, _ = spice.search_best()
 
@@ -118,7 +121,7 @@ def measure():
                 signal[name] = margin
         worst = min(signal, key=signal.get)
         figures[f"{tag}_margin_min_v"] = signal[worst]
-        print(f"* code {code}: tightest signal-path device {worst}, {signal[worst]:.3f} V")
+        print(f"* code {code}: tightest signal-path device {worst} ({labels[worst]}), {signal[worst]:.3f} V")
         for stage in STAGES:
             level = {node: data[f"v({stage_node(stage, node)})"] for node in ("vx", "vy", "vs")}
             figures[f"{tag}_lowest_vx_{stage}_v"] = min(level["vx"][window].min(), level["vy"][window].min())
