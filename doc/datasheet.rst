@@ -272,7 +272,8 @@ tails of 2 I11.
 Crossings and headroom
 ----------------------
 
-The crossing runs at sf, ff and ss outside the five corners are in the Crossing runs note. THD misses at two
-of them. The headroom bench (``make headroom``) prints the levels and every device's margin at codes 0, the best
-code and 31 at the five corners. No row judges it, so the sign-off run does not run it, and it was not run on
-this commit.
+The crossing runs at sf, ff and ss outside the five corners are in the Crossing runs note (``make crossings``
+on commit 62251c4, extracted core). THD misses at sf_hot (-34.1 dB), and the V_S loop's margin (42.1 degrees)
+and the flatness (0.116 dB) at ff_cold with R and C high. The headroom bench (``make headroom``, commit
+be04255) is in the Operating points note: over 0.3 V at B, G2's output cascode is short of VDSAT at the top
+codes and at ss_hot's best code. No row judges it, so the sign-off run does not run it.

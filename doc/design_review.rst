@@ -96,7 +96,9 @@ column names what covers each case in this revision.
      - Degrades thd, blocks the mismatch fix
      - PC comes from a replica of a cascode unit over a sixth of a mirror unit, at one quad unit's current.
        The map stops below the codes where the hot corners' sinks reach the edge of saturation.
-     - headroom bench at codes 0, best and 31 (make headroom); trim_step_min (project row, 0.5 % or more)
+     - headroom bench at codes 0, best and 31 (make headroom, recorded in the Operating points note);
+       trim_step_min (project row, 0.5 % or more). Over 0.3 V at B, G2's output cascode is still short at
+       the top codes and at ss_hot's best code, so the case stays open (signoff/pending, headroom_swing)
    * - R6
      - The V_S amplifier's offset set a 3 % sigma of Q at code 0.
      - Blocks q_high_mismatch
