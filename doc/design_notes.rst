@@ -418,3 +418,13 @@ runs behind them are not kept):
 
 The doubled tails add 2 I11 to each of the three transconductors. The loop's unity-gain frequency is still
 below the 100 MHz that DR7 asks (signoff/pending, dr7_vs_ugf).
+
+Headroom labels on the extracted core
+-------------------------------------
+
+The first headroom run on the extracted core gave every corner a margin near -0.3 V at the best code, from
+the cascode bias's triode device (xm27) and from dummies. An extracted device was labelled by its first listed
+net and its gate, but Magic lists either channel net first, so xm27 appeared as ``VDD, gate PC`` and escaped
+the triode filter, and a dummy with all four terminals on VDD counted as a signal-path device. The bench now
+labels an extracted device by both channel nets in alphabetical order and its gate, and leaves out devices
+whose drain and source share a net. The figures are in the Operating points note.
