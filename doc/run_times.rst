@@ -1,12 +1,19 @@
 Run times
 =========
 
-``.ci/run`` on a clean clone of commit ab23e99 took 26 minutes of wall time and 183 CPU-minutes on 8 cores, with
-benches side by side and one ngspice thread each. The spec check of the whole filter took 1412 s of that: five
-corners of every bench and 40 mismatch samples of trim (30 at tt, 5 each at ss_hot and ff_cold), all on the
-extracted core. One trim run over 32 codes takes about 1.5 minutes with eight runs side by side, of which
-about 20 s is ngspice reading the kit's models. The core configuration (DRC, LVS, extraction, core_q at five
-corners and the layout fault) took about 1.5 minutes.
+``.ci/run`` on a clean clone of commit 2956d90 (an empty HOME, the shared folder beside it) took 25.7 minutes
+of wall time and 181 CPU-minutes on 8 cores, with benches side by side and one ngspice thread each, and exited
+0. The spec check of the whole filter took 1413 s of that: five corners of every bench and 40 mismatch samples
+of trim (30 at tt, 5 each at ss_hot and ff_cold), all on the extracted core. Its figures equal, to every
+printed digit, those of ``signoff run signoff/kolgmc.toml`` on commit 62251c4, which the README and the
+datasheet give. The main bench is the longest (about 520 s a corner, most of it its 16 us transient), then thd
+(about 320 s). The core configuration (DRC, LVS, extraction, core_q at five corners and the layout fault) took
+about 1.5 minutes.
+
+The same spec check run on this machine at another time (the run of 62251c4) took 2125 s, every bench about
+1.5 times longer, on an unchanged circuit: the wall time depends on how busy the host is. The main bench's
+figure still moves by 0.1 to 0.4 dB between the 4 us windows ending at 12 and at 16 us, so its transient was
+not shortened.
 
 Before the operating point guess (design notes, Operating point of the whole filter), every code's operating
 point needed gmin stepping, and one trim run on the extracted core took 8 to 11 minutes; CI ran the whole
