@@ -122,7 +122,8 @@ column names what covers each case in this revision.
      - Blocks thd at fs_hot
      - fs_hot is a locked corner. The NMOS stack was thinned and the common mode raised (design notes). The
        other crossings run from crossings/kolgmc_crossings.toml (``make crossings``).
-     - every row at fs_hot in CI; the crossing runs recorded in the Crossing runs note
+     - every row at fs_hot in CI; the crossing runs on the extracted core in the Crossing runs note, whose
+       three misses (THD at sf_hot, V_S margin and flatness at ff_cold with R and C high) are pending
    * - R9
      - thd ran at ngspice's default reltol of 1e-3.
      - Degrades the THD figures
