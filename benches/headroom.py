@@ -50,9 +50,9 @@ def transistors(cells, cell="kolgmc_top", path="xtop"):
         model = words[-1].lower()
         name = f"{path}.{words[0].lower()}"
         kind = FET.match(model)
-        if kind and MAGIC_DEVICE.match(words[0].lower()) and words[1].lower() == words[3].lower():
-            continue  # a dummy, drain and source on one net
-        elif kind and MAGIC_DEVICE.match(words[0].lower()):
+        if kind and MAGIC_DEVICE.match(words[0].lower()):
+            if words[1].lower() == words[3].lower():
+                continue  # a dummy, drain and source on one net
             channel = "_".join(sorted((words[1].lower(), words[3].lower())))
             found.append((name, kind[1], f"{role(path)}_{channel}_{words[2].lower()}"))
         elif kind:

@@ -3,8 +3,7 @@
 
 # SIZES
 set cap_unit 10.32
-set cap_trim_a 5.3
-set cap_trim_b 5.3
+set cap_trim 5.3
 set cap_pitch_x 14.1
 set cap_pitch_y 18.0
 set res_width 1.41
@@ -535,8 +534,7 @@ proc transconductor {name slices joined} {
 
 # CELLS
 device cap_unit sky130_fd_pr__cap_mim_m3_1 [list w $cap_unit l $cap_unit]
-device cap_trim_a sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim_a l $cap_trim_a]
-device cap_trim_b sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim_b l $cap_trim_b]
+device cap_trim sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim l $cap_trim]
 device miller sky130_fd_pr__cap_mim_m3_1 [list w $miller l $miller]
 device zero sky130_fd_pr__res_high_po_0p35 [list l $zero_length guard 0]
 set res_top_segment [expr {$res_top_length / double($res_segments)}]
@@ -639,16 +637,15 @@ tap_bus A 0
 tap_bus B $array_right
 
 # Trims beside the array: node A's on the left, on A's spine, and node B's on the right, on B's
-lassign $bounds(cap_trim_a) tx0 ty0 tx1 ty1
+lassign $bounds(cap_trim) tx0 ty0 tx1 ty1
 set trim_a_x [expr {$ux0 - 1.5 - $tx1}]
 set trim_y [expr {$cap_pitch_y}]
-place cap_trim_a $trim_a_x $trim_y
+place cap_trim $trim_a_x $trim_y
 rect m3 [expr {$trim_a_x + $tx0}] [expr {$trim_y + $ty0}] -6 [expr {$trim_y + $ty1}]
 via 4 5 [expr {$trim_a_x - 1.0}] $trim_y
 hwire m5 $trim_y [expr {$trim_a_x - 1.0}] 0 $line_width
-lassign $bounds(cap_trim_b) tx0 ty0 tx1 ty1
 set trim_x [expr {$array_right + $ux1 + 1.5 - $tx0}]
-place cap_trim_b $trim_x $trim_y
+place cap_trim $trim_x $trim_y
 rect m3 [expr {$array_right + 6}] [expr {$trim_y + $ty0}] [expr {$trim_x + $tx1}] [expr {$trim_y + $ty1}]
 via 4 5 [expr {$trim_x - 1.0}] $trim_y
 hwire m5 $trim_y $array_right [expr {$trim_x}] $line_width

@@ -194,7 +194,7 @@ def read_probe(folder):
         corner = os.path.basename(runs)
         fo = [f3db(*read_ac(os.path.join(runs, f"ac_{k}.txt"))) / 1e6 for k in range(TAPS)]
         steps = [math.log(fo[k] / fo[k - 1]) for k in range(1, TAPS)]
-        last = next((k for k in range(1, TAPS) if not 0 < steps[k - 1] < JUMP * (steps[k - 2] if k > 1 else steps[0])), TAPS)
+        last = next((k for k in range(1, TAPS) if not 0 < steps[k - 1] < JUMP * steps[max(k - 2, 0)]), TAPS)
         curves[corner] = [round(value, 4) for value in fo[:last]]
     if sorted(curves) != sorted(PROBE_MHZ):
         raise SystemExit(f"gen_dac: probe runs in {folder} give corners {sorted(curves)}, not {sorted(PROBE_MHZ)}")
