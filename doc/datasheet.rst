@@ -4,7 +4,7 @@ kolgmc datasheet
 kolgmc is a second-order gm-C lowpass whose -3 dB frequency is trimmed to 10 MHz by a 5-bit code. It is built
 on SKY130's 5 V devices and runs from 3.0 to 3.6 V over -40 to 85 C. Every figure below comes from the
 sign-off runs ``signoff run signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml`` on commit
-62251c4, which ``.ci/run`` on a clean clone of commit 2956d90 repeated to every printed digit. The whole filter is simulated with the
+62251c4, which ``.ci/run`` on clean clones of commits 2956d90 and 90c9127 repeated to every printed digit. The whole filter is simulated with the
 core (G1, G2, G3, C1, C2) drawn and extracted by Magic, its wiring and well junctions included, and the other
 blocks on their schematics with junction areas and estimated wire loads. The README's results table sets
 these figures beside those of the schematic core (the run of commit a072f40). No figure comes from the

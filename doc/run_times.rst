@@ -10,6 +10,10 @@ datasheet give. The main bench is the longest (about 520 s a corner, most of it 
 (about 320 s). The core configuration (DRC, LVS, extraction, core_q at five corners and the layout fault) took
 about 1.5 minutes.
 
+A second ``.ci/run`` on a clean clone of commit 90c9127 (one trim capacitor cell in place of two equal ones,
+the same extracted netlist) took 27.3 minutes and 195 CPU-minutes, exited 0, and gave the same figures; its
+spec check took 1481 s.
+
 The same spec check run on this machine at another time (the run of 62251c4) took 2125 s, every bench about
 1.5 times longer, on an unchanged circuit: the wall time depends on how busy the host is. The main bench's
 figure still moves by 0.1 to 0.4 dB between the 4 us windows ending at 12 and at 16 us, so its transient was

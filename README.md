@@ -28,7 +28,7 @@ simulates its extracted netlist.
 Each cell gives two figures. The first is from `signoff run signoff/kolgmc.toml` and `signoff run
 signoff/kolgmc_core.toml` on commit 62251c4: the whole filter simulated with the core (G1, G2, G3, C1, C2)
 drawn and extracted by Magic, wiring and well junctions included, and every other block as schematic with its
-junction and wire-load estimates; `.ci/run` on a clean clone of commit 2956d90 gave the same figures. The second, in brackets, is from `.ci/run` on commit a072f40, with the core
+junction and wire-load estimates; `.ci/run` on clean clones of commits 2956d90 and 90c9127 gave the same figures. The second, in brackets, is from `.ci/run` on commit a072f40, with the core
 as schematic, junction estimates and the drawn core's wiring on A and B as wire loads, six units of C1, a
 150 fF Miller capacitor and single tails in each V_S loop, and an earlier code map. The extracted core of
 commit ab23e99, between the two, is in the design notes (Q over mismatch and THD at ff_cold on the extracted
