@@ -118,6 +118,55 @@ def read_wrdata(path, columns, scale=None):
     return np.array(rows, dtype=float)
 
 
+def read_raw(path):
+    """(names, values) of a real ngspice ASCII raw file: the vector names and a (points, vectors) array."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read raw file ({error.strerror})") from None
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:") or line.startswith("Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no Variables section")
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags '{header.get('Flags')}', expected real")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no readable variable and point counts") from None
+    if lines[number] != "Variables:" or count < 1 or points < 1:
+        raise MeasureError(f"{path}: {count} variables, {points} points, or no Variables section")
+
+    names = []
+    for offset, line in enumerate(lines[number + 1:number + 1 + count]):
+        words = line.split()
+        if len(words) < 3 or words[0] != str(offset):
+            raise MeasureError(f"{path}:{number + 2 + offset}: unparsed variable line '{line.strip()}'")
+        names.append(words[1])
+    start = number + 1 + count
+    if len(names) != count or start >= len(lines) or lines[start].strip() != "Values:":
+        raise MeasureError(f"{path}: the Values section does not follow {count} variables")
+
+    words = " ".join(lines[start + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} values, expected {points} points of {count} vectors and an index")
+    table = np.array(words, dtype=object).reshape(points, count + 1)
+    if any(table[row, 0] != str(row) for row in range(points)):
+        raise MeasureError(f"{path}: the point indices do not run from 0 to {points - 1}")
+    try:
+        values = table[:, 1:].astype(float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: NaN or inf among the values")
+    return names, values
+
+
 def _check_scale(path, scale, name):
     if scale.size < 2:
         raise MeasureError(f"{path}: only {scale.size} data row")

@@ -247,6 +247,34 @@ def open_netlist(cells, name):
     return path
 
 
+def replaced_core(lines, name="kolgmc_top_without_core"):
+    """The upper levels with the core's instance in kolgmc_top replaced by LINES (its loads, for a bench that
+    simulates the blocks around it)."""
+    text = LEVELS[1].read_text()
+    text, count = re.subn(r"(?im)^xbiquad\s.*$", lambda _: "\n".join(lines), text)
+    if count != 1:
+        raise SimulationError(f"{LEVELS[1]} has no single xbiquad line")
+    path = folder() / f"{name}.spice"
+    path.write_text(text)
+    return [path]
+
+
+def printed(log, names):
+    """Values of 'print v(NET)' lines in an ngspice log, by net."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^v\({re.escape(name)}\)\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise SimulationError(f"the log prints v({name}) {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"the log prints v({name}) = {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"the log prints v({name}) = {found[0]}")
+    return values
+
+
 def held_levels():
     """The upper levels with A and B held at AC ground by bench capacitors, so that a V_S loop is seen alone."""
     text = LEVELS[1].read_text()
