@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches are started by signoff as python3, so the environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test netlists headroom probe crossings plots layout picture clean
+.PHONY: all signoff test netlists headroom probe crossings records mismatch100 plots layout picture clean
 
 all: signoff
 
@@ -43,6 +43,27 @@ probe: $(VENV)/ready netlists layout
 
 crossings: $(VENV)/ready netlists layout
 	signoff run crossings/kolgmc_crossings.toml
+
+# Records too long for CI, on the extracted core: the model bench at the five corners and THD on transistors at
+# a few points (for the model's THD curves), the model bench at a fixed code over temperature and supply, and
+# the trim bench over 100 mismatch seeds at tt. A run that fails leaves no figures, and doc/records.py writes
+# its miss into doc/records.rst; signoff sim's exit status is kept for that reason only.
+RECORDS := records/kolgmc_records.toml
+FIVE := tt,ss_hot,ss_cold,ff_cold,fs_hot
+
+records: $(VENV)/ready netlists layout
+	rm -rf build/records/model build/records/thd build/records/drift_temp build/records/drift_ss build/records/drift_vdd
+	-signoff sim $(RECORDS) model --corner $(FIVE) --out build/records/model
+	-signoff sim $(RECORDS) thd_points --corner $(FIVE) --out build/records/thd
+	-signoff sim $(RECORDS) model --corner drift_tt --at temp=-40,-15,10,27,50,85 --out build/records/drift_temp
+	-signoff sim $(RECORDS) model --corner drift_ss --at temp=-40,-15,10,27,50,85 --out build/records/drift_ss
+	-signoff sim $(RECORDS) model --corner drift_tt --at vdd=3.0,3.15,3.3,3.45,3.6 --out build/records/drift_vdd
+	$(PYTHON) doc/records.py
+
+mismatch100: $(VENV)/ready netlists layout
+	rm -rf build/records/mismatch100
+	-signoff sim $(CONFIG) trim --corner tt --samples 100 --out build/records/mismatch100
+	$(PYTHON) doc/records.py
 
 plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py
