@@ -387,6 +387,10 @@ error counts twice as much as G2's or G3's. G1's followers, their copies, the V_
 twice the area (and the followers' current with them, so that the overdrive stays) would take the sigma at
 code 0 to about 0.021. That is not drawn yet, and q_low_mismatch stays open (signoff/pending).
 
+The 100-seed record at tt (``make mismatch100``, extracted core) confirms the spread: seed 14 is still the
+only one under 0.6363, and seed 32, beyond the sign-off's 30, reaches 0.786 at code 0, over 0.7777. The
+lowest Q over codes averages 0.693 with a sigma of 0.017 over the seeds, the highest 0.711 with 0.018.
+
 THD at ff_cold on the extracted core
 ------------------------------------
 
@@ -428,3 +432,40 @@ net and its gate, but Magic lists either channel net first, so xm27 appeared as 
 the triode filter, and a dummy with all four terminals on VDD counted as a signal-path device. The bench now
 labels an extracted device by both channel nets in alphabetical order and its gate, and leaves out devices
 whose drain and source share a net. The figures are in the Operating points note.
+
+The behavioural model's DC sweeps
+---------------------------------
+
+The model bench first took each transconductor's DC transfer with ``dc`` sweeps of the extracted core (121
+points over +-0.6 V). Under signoff's run folder the .spiceinit sets ``ngbehavior=hsa``, and with it every
+point of a ``dc`` sweep converged from scratch through gmin stepping, about one second a point, so the three
+sweeps alone took six minutes of a corner. The core deck now ramps INS, then A, then B linearly over +-0.6 V in
+20 us each inside one transient, with the held nodes' currents written on the way. At 60 mV/us the nodes'
+own 2 pF draw about 0.1 uA, a constant that the sweep's centring removes, against about 100 uA of signal
+current at the ends. The chains' deck reads the buffers' transfers the same way (a ramp of B and a slow
+sine at IN).
+
+The model's Q and f0 against the transistors
+--------------------------------------------
+
+With each node written as g + sC, the model's f0 came out about 5 % below the whole filter's. Node A's
+conductance falls with frequency, because G1's damping input (INN on A) lags more than its signal input, and
+that fall raises the effective Q and f0. Node A's and B's admittances now carry an s^2 term fitted to the
+fall of their conductance at 10 MHz. Over the five corners (model bench, extracted core) the model's fo then
+lies within 0.23 to 0.37 % of the transistors', its Q 1.1 to 2.1 % below theirs, and its noise 0.8 to 2.2 %
+above.
+
+The model's THD from DC sweeps alone
+------------------------------------
+
+From the polynomials of the DC sweeps alone the model's THD at 2 MHz came out about 13 dB better than the
+transistors' at tt. Two lags make a second harmonic that grows with frequency and that no DC sweep holds: V_S
+follows the inputs' common mode late, so the quad's current carries drive times common mode (the design
+review's DR7), and the PMOS output mirror lags the direct side of the quad. The core deck now drives each
+transconductor with a 200 mV sine at 2 MHz, and G1 a second time with INS and A in antiphase, which holds the
+common mode; the second harmonic of its current, less what the DC transfer gives, sets a lag coefficient and a
+mirror coefficient, scaled with frequency in the model. With them the model's THD lies 1.1 to 5.2 dB below the
+transistors' at the five corners (its HD2 0.9 to 4.9 dB below, its HD3 2.6 to 12.8 dB below). The model
+carries each harmonic to first order only: it has no mixing of B's second harmonic with the fundamental in G3
+and no dynamic third-order term, which is where its HD3 falls short. No row judges the model's THD; the
+datasheet gives both figures.

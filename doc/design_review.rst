@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by hand calculation at the worst corners. Each fault below
 was shown with a failing case, fixed in the plan, and is covered by a row or a run. A second reading of the
-plan added cases R1 and R2, and the review of the first cut added R3 to R10 and three lesser notes. The last
+plan added cases R1 and R2, the review of the first cut added R3 to R10 and three lesser notes, and the
+review of the drawn core added R11 to R17 and five lesser notes. The last
 column names what covers each case in this revision.
 
 .. list-table::
@@ -40,7 +41,8 @@ column names what covers each case in this revision.
      - Can block q_low_mismatch and q_high_mismatch
      - One M11 for all three transconductors, follower sinks in strong inversion, matched NMOS of 60 um2
        or more.
-     - q_low_mismatch and q_high_mismatch (30 seeds at tt)
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt); the 100-seed trim run at tt (make mismatch100),
+       summarised in the datasheet and listed seed by seed in the Records note
    * - DR5
      - Quad devices of L = 1 um alone give about 300 uVrms of flicker noise at OUT.
      - Blocks noise
@@ -133,7 +135,8 @@ column names what covers each case in this revision.
      - ``make signoff`` failed on a fresh clone with no scipy.
      - Blocks the README's main command
      - The Makefile builds build/venv from requirements.txt and puts it first on PATH.
-     - CI calls ``make test`` and ``make signoff``
+     - ``.ci/run`` builds build/venv (``make build/venv/ready``), then calls ``make test``, ``make layout``
+       and ``signoff run`` on each configuration in signoff/
    * - Lesser
      - Three MIM capacitors exceed the generator's 30 um; the outbuf comment named two sink copies; no bench
        printed V_R - VT.
@@ -141,4 +144,62 @@ column names what covers each case in this revision.
      - Not drawn yet, so the large MIMs stay single devices; the outbuf comment now says three copies; V_R is
        printed by the headroom bench beside VC, and V_R - VT is not printed.
      - headroom bench (V_R, VC); the MIM arrays stay on the pending list with the undrawn blocks
-
+   * - R11
+     - Q rests on wiring: C1 is five MIM units and a trim against C2's eight, and the extracted core puts
+       545 fF of wiring on A and 387 fF on B, so the core gives Q = 0.641 on its schematic and 0.701
+       extracted, 0.683 (ss_hot) to 0.729 (ff_cold).
+     - Departs from the specified technique
+     - Equal MIM units on A and B, a floorplan with short A and B lines, Q set by the slice ratio. Not drawn
+       yet: open (signoff/pending, r11_equal_capacitors).
+     - core_q and the Q rows on the extracted core (met); the model bench takes A's and B's capacitance from
+       the extracted core and prints them (c_a_ff, c_b_ff)
+   * - R12
+     - The V_S loop's margin is 47.8 to 50.8 degrees at the locked corners and 42.1 at the ff_cold crossing
+       with R and C high; V_S carries 0.76 to 1.07 pF, mostly the quad's p-well, and the vsloop bench moves
+       the opened gates' load off V_S.
+     - Blocks vs_loop_pm over the specification's ranges
+     - A tight quad well, the Miller capacitor and zero re-tuned, the opened gates' load kept on V_S. Not
+       drawn yet: open (signoff/pending, corner_crossings and dr7_vs_ugf).
+     - vs_loop_pm at every locked corner (met); the crossing runs (make crossings), whose ff_cold miss is
+       pending
+   * - R13
+     - Q over mismatch: 0.630 at one of 30 seeds at tt (code 0), and 0.658 at one of five seeds at ss_hot.
+     - Blocks q_low_mismatch
+     - Larger mirror units and V_S pairs, G1's matched devices at twice the area. Not drawn yet: open
+       (signoff/pending, q_low_mismatch).
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt); the 100-seed trim run at tt (Records note)
+   * - R14
+     - THD holds only with IN at the filter's own VDD/2: 50 mV above, ss_hot gives -37.45 dB; 50 mV below,
+       ff_cold gives -37.3 dB.
+     - Blocks thd for a real driver
+     - An internal common mode with room on both sides over the swing, and an input DC range in the
+       datasheet. Not built yet: open (signoff/pending, r14_input_dc_range).
+     - thd at VDD/2 at every corner (met); no row at VDD/2 +-50 mV yet
+   * - R15
+     - THD at sf_hot is -34.1 dB, and under -38 dB at a second sf point.
+     - Blocks thd at the sf corners
+     - As R14. Open (signoff/pending, corner_crossings).
+     - the crossing runs (make crossings)
+   * - R16
+     - The bias and tuning chains make about 40 % of the output noise power (ss_hot: 256 uVrms in all), with
+       a noiseless IBIAS in the bench.
+     - Takes the noise row's margin
+     - A filtered reference inside kolgmc_bias, the bench's IBIAS given a real source's noise. Not built
+       yet: open (signoff/pending, r16_bias_noise).
+     - noise at every corner (met); the model bench prints the noise of the input, VCM and tuning chains
+       and of the output buffer beside each transconductor's
+   * - R17
+     - fo at a fixed code drifts by about -0.5 %/K, and the datasheet gave no coefficient.
+     - A receiver that trims once loses fo as the die warms
+     - The datasheet gives fo's temperature and supply coefficients at a fixed code and the condition for
+       trimming again; a design lever comes after the specification is built.
+     - the drift record at code 17 over temperature (tt at 3.3 V, ss at 3.0 V with R and C high) and
+       supply (make records, model and transistors; Records note), whose coefficients the datasheet gives
+   * - Lesser (drawn core)
+     - xm19's comment, G's quad devices at 52.5 um2 against DR4's 60 um2, the dummy loads' level; no wire
+       load on B's route to the output buffer; the main bench's code pins at full VDD during the supply
+       ramp; this table's R10 row; the VCM chain's full current.
+     - Minor
+     - The R10 row now names what ``.ci/run`` calls. The others are open with the core's redraw
+       (signoff/pending, drawn_core_notes).
+     - the core's netlist and layout script; the main bench

@@ -32,7 +32,8 @@ junction and wire-load estimates; `.ci/run` on clean clones of commits 2956d90 a
 as schematic, junction estimates and the drawn core's wiring on A and B as wire loads, six units of C1, a
 150 fF Miller capacitor and single tails in each V_S loop, and an earlier code map. The extracted core of
 commit ab23e99, between the two, is in the design notes (Q over mismatch and THD at ff_cold on the extracted
-core).
+core). The two model rows have one figure, from the model bench in the first run; the 100-seed row is the
+record of `make mismatch100` (doc/records.rst).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -42,6 +43,7 @@ core).
 | lowest Q over 32 codes | 0.6363 or more | 0.702 (0.703) | 0.683 (0.692) | 0.691 (0.692) | 0.715 (0.712) | 0.684 (0.703) | met |
 | highest Q over 32 codes | 0.7777 or less | 0.706 (0.720) | 0.686 (0.707) | 0.695 (0.712) | 0.729 (0.734) | 0.688 (0.706) | met |
 | Q over 30 mismatch seeds, tt | 0.6363 to 0.7777 | 0.630 to 0.776 (0.674 to 0.775) | | | | | low side missed by one seed, pending |
+| Q over 100 mismatch seeds, tt (make mismatch100, record) | 0.6363 to 0.7777 | 0.630 to 0.786 | | | | | one seed out on each side, pending |
 | fo at the best code, 5 seeds each at ff_cold and ss_hot (MHz) | 9.7 to 10.3 | | 9.90 to 10.11 | | 9.79 to 10.14 | | met |
 | THD, 400 mVpp at 2 MHz (dB) | -38 or less | -45.6 (-46.6) | -40.1 (-40.8) | -41.7 (-41.0) | -39.5 (-39.8) | -49.1 (-50.8) | met |
 | output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 239 (227) | 256 (243) | 198 (188) | 209 (201) | 256 (244) | met |
@@ -51,7 +53,8 @@ core).
 | V_S loop unity gain at the best code (MHz) | 100 or more (design review, DR7) | 50.9 | 65.5 | 56.3 | 39.8 | 63.5 | below target, pending |
 | main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.26 (19.21) | 18.65 (18.83) | 18.65 (18.79) | 19.36 (19.86) | 18.51 (18.88) | met |
 | core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.701 (0.732) | 0.685 (0.716) | 0.691 (0.723) | 0.724 (0.758) | 0.687 (0.717) | met |
-| model fo against transistors (%) | 3 or less | | | | | | not built, pending |
+| model fo against transistors (%) | 3 or less | 0.23 | 0.33 | 0.26 | 0.31 | 0.37 | met (model) |
+| project: model's Q | 0.6363 to 0.7777 | 0.691 | 0.677 | 0.683 | 0.711 | 0.678 | met (model) |
 | project: largest code step (%) | 5.5 or less | 5.05 (5.11) | 5.19 (5.24) | 5.45 (5.49) | 4.86 (4.96) | 5.45 (5.47) | met |
 | project: smallest code step (%) | 0.5 or more | 3.24 (3.28) | 3.95 (3.71) | 3.14 (3.14) | 2.39 (2.72) | 4.58 (4.56) | met |
 | project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.075 (0.064) | 0.117 (0.118) | 0.069 (0.061) | 0.137 (0.111) | 0.124 (0.122) | missed, pending |
@@ -63,8 +66,17 @@ code 0 (sigma 0.030) still crosses the low edge at one seed of 30 (design notes,
 extracted core). The V_S pairs' tails at 2 I11 and a 5 kOhm zero resistor beside each Miller capacitor made
 the loop faster, which brought THD at ff_cold from -36.8 to -39.5 dB (design notes, THD at ff_cold on the
 extracted core). The drawn core is 678 by 234 um (158,789 um2), with zero DRC errors in Magic's rules and the
-kit's KLayout deck and an LVS match. Both planted faults are caught: a vcbuf Miller capacitor drawn as one unit
-(vcbuf_pm) and an unconnected row of capacitor units in the layout script (LVS).
+kit's KLayout deck and an LVS match. The three planted faults are caught: a vcbuf Miller capacitor drawn as one
+unit (vcbuf_pm), G1 typed out and drawn with five slices in place of seven (the model's Q, model_q), and an
+unconnected row of capacitor units in the layout script (LVS).
+
+The behavioural model (kolgmc/model.py) writes the biquad's node equations with G1, G2, G3, each node's
+conductance and capacitance and each transconductor's excess phase, all from the model bench's block
+simulations of the extracted core and of the blocks around it at the same corner and code. The two model rows
+above come from the model bench in the same sign-off run. Beside the transistors at the five corners its Q
+lies 1.1 to 2.1 % low, its output noise 0.8 to 2.2 % high, and its THD 1.1 to 5.2 dB better (design notes,
+The model's THD from DC sweeps alone). The longer records (THD against amplitude and frequency, fo and Q over
+temperature and supply at a fixed code, 100 mismatch seeds) are in doc/records.rst.
 
 ![layout](doc/layout.png)
 
@@ -104,6 +116,8 @@ signoff/pending. Runs outside CI, whose results are recorded in doc/:
 | `make probe` | fo against the DAC's tap ratio at the five corners, printed for spice/gen_dac.py |
 | `make picture` | the layout picture doc/layout.png |
 | `make plots` | the datasheet plots from the last sign-off run |
+| `make records` | the model bench and THD points at the five corners, and the model bench at a fixed code over temperature and supply (records/kolgmc_records.toml); writes doc/records.rst and its plots |
+| `make mismatch100` | the trim bench over 100 mismatch seeds at tt; writes doc/records.rst |
 
 ## Tools
 
@@ -120,8 +134,9 @@ with numpy, scipy, matplotlib and pytest. The layout picture needs KLayout's Pyt
 | spice/ | one subcircuit a file; kolgmc_bota, kolgmc_bota1 and kolgmc_dac are typed out by gen_bota.py and gen_dac.py |
 | layout/ | the Magic script that draws the core, and the script of its picture |
 | benches/ | the ngspice decks, the testbench fixture around kolgmc_top, and the Python bench scripts |
-| kolgmc/ | measurement code (measure.py) and the ngspice runner (spice.py) |
+| kolgmc/ | measurement code (measure.py), the behavioural model (model.py) and the ngspice runner (spice.py) |
 | tests/ | pytest tests of the measurement code; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the whole filter and the core, and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| doc/ | datasheet, design review, design notes, crossing runs, operating points, run times and plots |
+| records/ | the configuration of the records outside CI |
+| doc/ | datasheet, design review, design notes, records, crossing runs, operating points, run times, plots and the script of the records |
