@@ -13,7 +13,8 @@ G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, an
 schematics with junction areas and estimated wire loads; **extracted layout** is the core alone; **model** is
 the behavioural model (kolgmc/model.py) with its parameters from the model bench's block simulations at the
 same corner. Unless a line says otherwise, the figures come from the sign-off run, ``signoff run
-signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml``, as ``.ci/run`` makes it (Run times note).
+signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml``, as ``.ci/run`` made it on a clean clone of
+commit 41c157c (Run times note).
 The records outside CI (``make records``, ``make mismatch100``) are in the Records note.
 
 Ports and pin levels

@@ -63,7 +63,7 @@ MIM decoupling capacitor on VCM cut the VCM signal to about 2 % and Q at code 31
 Loop gain of the V_S loop read as unity
 ---------------------------------------
 
-The first vsloop bench opened the V_S loop inside the running filter and read |T| near 1 at 10 kHz. The
+The first vsloop bench opened the V_S loop inside the running filter and read ``|T|`` near 1 at 10 kHz. The
 injected signal went round the filter's own integrator loop and came back through the transconductor's
 inputs, and the input source's AC drive also reached IN. The bench now holds nodes A and B at AC ground with
 bench capacitors (the operating point is untouched) and turns the input's AC off.

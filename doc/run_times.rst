@@ -1,6 +1,15 @@
 Run times
 =========
 
+``.ci/run`` on a clean clone of commit 41c157c (an empty HOME, the shared folder beside it), with the model
+bench at five corners and the model's planted fault added, took 12.8 minutes of wall time and 81 CPU-minutes
+on 8 cores, and exited 0. The spec check of the whole filter took 543 s and the faults check 174 s (the model
+fault alone runs the model bench at five corners on the faulted copy). Its figures equal those of the earlier
+runs below to the digits that the README and the datasheet print. The host was far less busy than in the
+runs below: the same benches took half as long or less, so the wall time says more about the host than
+about the project. The model bench takes about 2.5 minutes a corner, most of it the core's four 2 MHz sine
+runs and the whole filter's 1.5 us THD transient.
+
 ``.ci/run`` on a clean clone of commit 2956d90 (an empty HOME, the shared folder beside it) took 25.7 minutes
 of wall time and 181 CPU-minutes on 8 cores, with benches side by side and one ngspice thread each, and exited
 0. The spec check of the whole filter took 1413 s of that: five corners of every bench and 40 mismatch samples
