@@ -8,7 +8,7 @@ from kolgmc import spice
 from kolgmc.measure import (MeasureError, f3db, fit_lowpass2, integrated_noise, print_figures, read_ac,
                             read_ac_nodes, read_noise, read_raw, read_tran, read_wrdata, thd, tone)
 from kolgmc.model import (NOISE_BAND, PHASE_HZ, REFERENCE_HZ, STAGES, Model, centred, coefficients,
-                          harmonic_amplitudes, noise_fit, save)
+                          harmonic_amplitudes, interpolate, noise_fit, save)
 
 SIGNAL_HZ = 2e6
 SIGNAL_VPP = 0.4
@@ -19,6 +19,11 @@ STAGE_NET = re.compile(r"^(?:xg|dum)([123])(?:_|$)", re.I)
 RAMP, RAMP_LEAD, RAMP_REACH = 20e-6, 1e-6, 0.6
 CORE_RAMP_START = 2e-6
 CORE_SINE = 0.2
+SWEEP_GRID = np.round(np.arange(-RAMP_REACH, RAMP_REACH + 1e-9, 0.01), 6)
+
+
+def same_grid(first, second):
+    return first.size == second.size and np.allclose(first, second, rtol=1e-9, atol=0)
 
 
 # TRANSISTORS
@@ -55,7 +60,7 @@ def admittances():
     grid, table = None, {}
     for port in PORTS:
         freq, (into_a, into_b, into_port) = read_ac_nodes(spice.folder() / f"y_{port}.txt", 3)
-        if grid is not None and (freq.size != grid.size or not np.allclose(freq, grid, rtol=1e-9, atol=0)):
+        if grid is not None and not same_grid(freq, grid):
             raise MeasureError(f"model: y_{port}.txt has another frequency grid")
         grid = freq
         table[port] = {"a": into_a, "b": into_b, "port": into_port}
@@ -67,7 +72,7 @@ def buffer_sweeps(level_b, delay):
     then the input sine's falling half from RAMP_REACH to -RAMP_REACH."""
     data = read_wrdata(spice.folder() / "buffer_ramps.txt", 5)
     time = data[:, 0]
-    grid = np.round(np.arange(-RAMP_REACH, RAMP_REACH + 1e-9, 0.01), 6)
+    grid = SWEEP_GRID
     windows = {"out": ((time >= RAMP_LEAD) & (time <= RAMP_LEAD + RAMP), data[:, 3] - level_b, data[:, 4]),
                "in": ((time >= delay + RAMP) & (time <= delay + 3 * RAMP), data[:, 1], data[:, 2])}
     sweeps = {}
@@ -84,7 +89,7 @@ def ramp_sweeps():
     """Currents into A and B against each ramped input (INS, then A, then B), read off the slow ramps of
     the core deck on a 10 mV grid, by (input, node)."""
     data = read_wrdata(spice.folder() / "ramps.txt", 3)
-    grid = np.round(np.arange(-RAMP_REACH, RAMP_REACH + 1e-9, 0.01), 6)
+    grid = SWEEP_GRID
     sweeps = {}
     for index, port in enumerate(("ins", "a", "b")):
         start = CORE_RAMP_START + index * (2 * RAMP_LEAD + RAMP) + RAMP_LEAD
@@ -196,7 +201,7 @@ def core_run(levels):
     low = np.argmin(np.abs(grid - REFERENCE_HZ))
     stages = {}
     for stage, curve in measured.items():
-        value = _at(grid, curve, PHASE_HZ)
+        value = interpolate(PHASE_HZ, grid, curve)
         stages[stage] = {"g": float(curve[low].real), "delay": float(-np.angle(value) / (2 * math.pi * PHASE_HZ))}
     if weak := [stage for stage, values in stages.items() if not values["g"] > 0]:
         raise MeasureError(f"model: no transconductance measured for {', '.join(weak)}")
@@ -210,10 +215,10 @@ def core_run(levels):
     # Noise currents into the held nodes, referred to each transconductor's input
     freq_a, at_a = stage_noise("noise_a.raw", owners)
     freq_b, at_b = stage_noise("noise_b.raw", owners)
-    if freq_a.size != freq_b.size or not np.allclose(freq_a, freq_b, rtol=1e-9, atol=0):
+    if not same_grid(freq_a, freq_b):
         raise MeasureError("model: the two noise runs have different frequency grids")
     for stage, found in (("g1", at_a), ("g3", at_a), ("g2", at_b)):
-        gain = np.abs(_at(grid, measured[stage], freq_a)) ** 2
+        gain = np.abs(interpolate(freq_a, grid, measured[stage])) ** 2
         if (stage, "thermal") not in found or (stage, "flicker") not in found:
             raise MeasureError(f"model: no noise of {stage} reached its output node")
         stages[stage] |= noise_fit(freq_a, found[stage, "thermal"] / gain, found[stage, "flicker"] / gain)
@@ -234,17 +239,11 @@ def _node(grid, admittance, node):
     omega = 2 * math.pi * PHASE_HZ
     conductance = float(admittance[low].real)
     return {f"g_{node}": conductance, f"c_{node}": _capacitance(grid, admittance),
-            f"m_{node}": float((conductance - _at(grid, admittance, PHASE_HZ).real) / omega ** 2)}
-
-
-def _at(grid, curve, freq):
-    log = np.log(np.atleast_1d(freq))
-    value = np.interp(log, np.log(grid), curve.real) + 1j * np.interp(log, np.log(grid), curve.imag)
-    return value if np.ndim(freq) else value[0]
+            f"m_{node}": float((conductance - interpolate(PHASE_HZ, grid, admittance).real) / omega ** 2)}
 
 
 def _capacitance(grid, admittance, at_hz=1e6):
-    return float(_at(grid, admittance, at_hz).imag / (2 * math.pi * at_hz))
+    return float(interpolate(at_hz, grid, admittance).imag / (2 * math.pi * at_hz))
 
 
 # THE BLOCKS AROUND THE CORE
@@ -262,12 +261,12 @@ def chains_run(code, levels, loads):
     folder = spice.folder()
     grid, h_in = read_ac(folder / "chain_in.txt")
     check, (h_out, into_b) = read_ac_nodes(folder / "chain_out.txt", 2)
-    if check.size != grid.size or not np.allclose(check, grid, rtol=1e-9, atol=0):
+    if not same_grid(check, grid):
         raise MeasureError("model: the two chain transfers have different frequency grids")
     noise_grid, noise = None, {}
     for name in ("input_chain", "vcm_chain", "tuning_chain", "output_buffer"):
         freq, density = read_noise(folder / f"chain_noise_{name}.txt")
-        if noise_grid is not None and (freq.size != noise_grid.size or not np.allclose(freq, noise_grid, rtol=1e-9, atol=0)):
+        if noise_grid is not None and not same_grid(freq, noise_grid):
             raise MeasureError(f"model: chain_noise_{name}.txt has another frequency grid")
         noise_grid, noise[name] = freq, density ** 2
     buffers = buffer_sweeps(levels["xtop.b"], slow["delay"])
@@ -284,7 +283,7 @@ def measure():
     levels, transistors = filter_run(code)
     grid, stages, nodes, node_sweeps, loads, core_transfers = core_run(levels)
     chain_grid, chain_transfers, noise_grid, chain_noise, buffers, outbuf = chains_run(code, levels, loads)
-    if chain_grid.size != grid.size or not np.allclose(chain_grid, grid, rtol=1e-9, atol=0):
+    if not same_grid(chain_grid, grid):
         raise MeasureError("model: the core and the chains were run on different frequency grids")
 
     parameters = {

@@ -53,24 +53,32 @@ def table(header, rows):
     return lines + [""]
 
 
-def model_thd(corner):
-    """The model's THD curves at one corner, or the reason there are none."""
-    path = RUNS / "model" / "spec" / "model" / corner / "model.json"
+def predicted_thd(model, amplitude_vpp, freq_hz):
+    """The model's THD in dB, or NaN where the drive leaves its DC sweeps."""
     try:
-        model = load(path)
+        return model.thd(amplitude_vpp, freq_hz)["thd_db"]
+    except MeasureError:
+        return math.nan
+
+
+def model_thd(corner):
+    """The model at one corner and its THD curves, or the reason there are none."""
+    try:
+        model = load(RUNS / "model" / "spec" / "model" / corner / "model.json")
     except MeasureError as error:
-        return None, str(error)
-    curves = {}
-    for name, axis, point in (("amplitude", AMPLITUDES, lambda a: (a / 1000, 2e6)),
-                              ("frequency", FREQUENCIES, lambda f: (0.4, f))):
-        values = []
-        for x in axis:
-            try:
-                values.append(model.thd(*point(x))["thd_db"])
-            except MeasureError:
-                values.append(math.nan)
-        curves[name] = np.array(values)
-    return curves, None
+        return None, None, str(error)
+    curves = {"amplitude": np.array([predicted_thd(model, a / 1000, 2e6) for a in AMPLITUDES]),
+              "frequency": np.array([predicted_thd(model, 0.4, f) for f in FREQUENCIES])}
+    return model, curves, None
+
+
+def save_figure(figure, title, name, fontsize=None):
+    """Writes the figure to doc/NAME and returns the lines that show it."""
+    figure.suptitle(title, **({"fontsize": fontsize} if fontsize else {}))
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=80)
+    plt.close(figure)
+    return [f".. image:: {name}", ""]
 
 
 def transistor_points(corner):
@@ -97,7 +105,7 @@ def thd_section(lines):
     rows, misses = [], []
     for index, corner in enumerate(CORNERS):
         color = f"C{index}"
-        curves, reason = model_thd(corner)
+        model, curves, reason = model_thd(corner)
         points, point_reason = transistor_points(corner)
         if curves is None:
             misses.append(f"{corner}: no model ({reason})")
@@ -107,16 +115,12 @@ def thd_section(lines):
         if points is None:
             misses.append(f"{corner}: no transistor points ({point_reason})")
             continue
-        model = load(RUNS / "model" / "spec" / "model" / corner / "model.json") if curves is not None else None
         for (amplitude, freq_mhz), value in sorted(points.items(), key=lambda item: (item[0][1] != 2, item[0])):
             if freq_mhz == 2:
                 left.plot(amplitude, value, "o", color=color)
             if amplitude == 400:
                 right.plot(freq_mhz, value, "o", color=color)
-            try:
-                predicted = model.thd(amplitude / 1000, freq_mhz * 1e6)["thd_db"] if model else math.nan
-            except MeasureError:
-                predicted = math.nan
+            predicted = predicted_thd(model, amplitude / 1000, freq_mhz * 1e6) if model else math.nan
             rows.append([corner, f"{amplitude} mVpp, {freq_mhz:g} MHz", _db(predicted), _db(value),
                          _db(predicted - value)])
     for axis, label in ((left, "amplitude at IN (mVpp), 2 MHz"), (right, "frequency (MHz), 400 mVpp")):
@@ -125,13 +129,11 @@ def thd_section(lines):
         axis.grid(True, which="both", alpha=0.3)
     left.set_ylabel("THD at OUT (dB)")
     left.legend(fontsize=8)
-    figure.suptitle("kolgmc THD: model (lines) and transistors (points), extracted core, make records")
-    figure.tight_layout()
-    figure.savefig(OUT / "thd_records.png", dpi=80)
-    plt.close(figure)
+    image = save_figure(figure, "kolgmc THD: model (lines) and transistors (points), extracted core, make records",
+                        "thd_records.png")
     lines += table(header, rows)
     lines += [f"Missing: {miss}." for miss in misses] + ([""] if misses else [])
-    lines += [".. image:: thd_records.png", ""]
+    lines += image
 
 
 def _db(value):
@@ -187,11 +189,7 @@ def drift_section(lines):
             axis.grid(True, alpha=0.3)
     axes[0, 0].set_ylabel("fo at code 17 (MHz)")
     axes[1, 0].set_ylabel("Q at code 17")
-    figure.suptitle("kolgmc at a fixed code, extracted core, make records")
-    figure.tight_layout()
-    figure.savefig(OUT / "drift_records.png", dpi=80)
-    plt.close(figure)
-    lines += [".. image:: drift_records.png", ""]
+    lines += save_figure(figure, "kolgmc at a fixed code, extracted core, make records", "drift_records.png")
 
 
 def noise_section(lines):
@@ -224,12 +222,10 @@ def noise_section(lines):
         panel.legend(fontsize=6, ncol=2)
         panel.set_title(title, fontsize=9)
     axis.set_ylabel("noise at OUT (nV/rtHz)")
-    figure.suptitle("kolgmc output noise, model (dashed) and transistors, extracted core, make records", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise_density.png", dpi=80)
-    plt.close(figure)
+    image = save_figure(figure, "kolgmc output noise, model (dashed) and transistors, extracted core, make records",
+                        "noise_density.png", fontsize=10)
     lines += [f"Missing: {miss}." for miss in misses] + ([""] if misses else [])
-    lines += [".. image:: noise_density.png", ""]
+    lines += image
 
 
 def mismatch_section(lines):

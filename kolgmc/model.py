@@ -20,7 +20,7 @@ GRID = 64
 THERMAL_BAND = (100e3, 10e6)
 
 
-def _interpolate(freq, grid, values):
+def interpolate(freq, grid, values):
     """values (complex or real) on grid, read at freq by linear interpolation in log f."""
     freq = np.asarray(freq, dtype=float)
     if np.any(freq < grid[0] * (1 - 1e-9)) or np.any(freq > grid[-1] * (1 + 1e-9)):
@@ -34,7 +34,7 @@ def _interpolate(freq, grid, values):
 
 def _density(freq, grid, power):
     """A power density on grid, read at freq by interpolation in log-log."""
-    return np.exp(_interpolate(freq, grid, np.log(np.maximum(power, 1e-300))))
+    return np.exp(interpolate(freq, grid, np.log(np.maximum(power, 1e-300))))
 
 
 def harmonic_amplitudes(volts, current, amplitude, count=HARMONICS):
@@ -53,6 +53,12 @@ def harmonic_amplitudes(volts, current, amplitude, count=HARMONICS):
     phase = 2 * math.pi * np.arange(GRID) / GRID
     samples = fit(amplitude * np.cos(phase))
     return 2 * np.fft.rfft(samples).real[2:count + 1] / GRID
+
+
+def harmonic_phasors(volts, current, phasor):
+    """harmonic_amplitudes for a drive given as a phasor: each harmonic k turned by k times its phase."""
+    k = np.arange(2, HARMONICS + 1)
+    return harmonic_amplitudes(volts, current, abs(phasor)) * np.exp(1j * k * np.angle(phasor))
 
 
 def coefficients(volts, current, reach):
@@ -130,7 +136,7 @@ class Model:
         return self.transconductance("g3", freq) * per_a - self.transconductance("g2", freq) * per_b
 
     def transfer(self, name, freq):
-        return _interpolate(freq, self.grid, self.arrays[name])
+        return interpolate(freq, self.grid, self.arrays[name])
 
     def response(self, freq):
         """OUT / IN."""
@@ -191,18 +197,14 @@ class Model:
         the inputs' common mode (drive times common mode) and the output mirror behind the direct side
         (drive squared), each scaled from the block simulation's sines."""
         values = self.stages[stage]
-        volts, current = (np.array(column) for column in values["sweep"])
-        k = np.arange(2, HARMONICS + 1)
-        harmonics = harmonic_amplitudes(volts, current, abs(drive)) * np.exp(1j * k * np.angle(drive))
+        harmonics = harmonic_phasors(*(np.array(column) for column in values["sweep"]), drive)
         scale = freq_hz / values["dynamic_hz"]
         harmonics[0] += scale * (complex(*values["lag"]) * common + complex(*values["mirror"]) * drive) * drive
         return harmonics
 
     def node_harmonics(self, node, voltage):
         """Current into a node at harmonics 2 to HARMONICS from its own DC characteristic."""
-        volts, current = (np.array(column) for column in self.p["node_sweeps"][node])
-        k = np.arange(2, HARMONICS + 1)
-        return harmonic_amplitudes(volts, current, abs(voltage)) * np.exp(1j * k * np.angle(voltage))
+        return harmonic_phasors(*(np.array(column) for column in self.p["node_sweeps"][node]), voltage)
 
     def harmonics(self, amplitude_vpp, freq_hz):
         """Complex OUT at the fundamental and at harmonics 2 to HARMONICS, for a sine of amplitude_vpp at IN.
@@ -222,7 +224,7 @@ class Model:
         b_k = b_k + harmonic_amplitudes(*sweep, amplitude_vpp / 2) * self.biquad(k * freq_hz)
         out_k = b_k * self.transfer("out", k * freq_hz)
         sweep = [np.array(column) for column in self.p["buffer_sweeps"]["out"]]
-        out_k = out_k + harmonic_amplitudes(*sweep, abs(b)) * np.exp(1j * k * np.angle(b))
+        out_k = out_k + harmonic_phasors(*sweep, b)
         return b * self.transfer("out", freq_hz), out_k
 
     def thd(self, amplitude_vpp=0.4, freq_hz=2e6):
