@@ -10,6 +10,10 @@ runs below: the same benches took half as long or less, so the wall time says mo
 about the project. The model bench takes about 2.5 minutes a corner, most of it the core's four 2 MHz sine
 runs and the whole filter's 1.5 us THD transient.
 
+A second ``.ci/run`` on a clean clone of commit 9f5ab6b (the model's interpolation, harmonic phasors and grid
+checks each in one function, no change of behaviour) took 12.2 minutes and 79 CPU-minutes, exited 0, and
+wrote the same values.csv for both configurations as the run of 41c157c.
+
 ``.ci/run`` on a clean clone of commit 2956d90 (an empty HOME, the shared folder beside it) took 25.7 minutes
 of wall time and 181 CPU-minutes on 8 cores, with benches side by side and one ngspice thread each, and exited
 0. The spec check of the whole filter took 1413 s of that: five corners of every bench and 40 mismatch samples
