@@ -39,7 +39,11 @@ def measure():
     freq, h = response(0)
     f0 = f3db(freq, h)
     _, q, gain, _ = fit_lowpass2(freq, h, f0 / 10, f0 * 2)
-    print_figures({"q": q, "fo_mhz": f0 / 1e6, "inls_ua": current * 1e6, "gain_db": 20 * math.log10(gain)})
+    figures = {"q": q, "fo_mhz": f0 / 1e6, "inls_ua": current * 1e6, "gain_db": 20 * math.log10(gain)}
+    if spice.drawn():
+        wiring = spice.wiring_capacitance(["A", "B"])
+        figures.update({"a_wire_ff": wiring["A"] * 1e15, "b_wire_ff": wiring["B"] * 1e15})
+    print_figures(figures)
 
 
 spice.main(measure)

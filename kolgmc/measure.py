@@ -343,6 +343,19 @@ def fit_lowpass2(freq, h, f_lo, f_hi, max_residual=0.05):
     return f0, float(1.0 / damping), sign * math.exp(log_gain), float(tau)
 
 
+def double_injection(t_voltage, t_current):
+    """Loop gain from a voltage and a current injection at the same cut, each return ratio taken alone
+    (Middlebrook's method): T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    t_voltage = _vector("double_injection", t_voltage, complex_ok=True)
+    t_current = _vector("double_injection", t_current, complex_ok=True)
+    if t_voltage.shape != t_current.shape:
+        raise MeasureError(f"double_injection: {t_voltage.size} voltage points against {t_current.size} current points")
+    denominator = t_voltage + t_current + 2.0
+    if np.any(denominator == 0):
+        raise MeasureError("double_injection: Tv + Ti + 2 is zero")
+    return (t_voltage * t_current - 1.0) / denominator
+
+
 def phase_margin(freq, t):
     """(pm_deg, ugf_hz) of loop gain t at its first unity crossing."""
     freq, t = _pair("phase_margin", freq, "freq", t, complex_ok=True)

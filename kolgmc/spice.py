@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, f3db, read_ac, worst
+from .measure import MeasureError, double_injection, f3db, read_ac, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / "kolgmc_biquad.spice", ROOT / "spice" / "kolgmc_top.spice"]
@@ -182,9 +182,10 @@ def subcircuit(text, cell):
     return head.end(), end.start()
 
 
-def open_loop(text, cell, pattern, injections):
+def open_loop(text, cell, pattern, injections, current=False):
     """The netlist with every MOS line of cell that pattern matches given a new gate net, behind a source with
-    its AC off. injections maps the old gate net to (new net, source name); each must be met."""
+    its AC off. injections maps the old gate net to (new net, source name); each must be met. With current,
+    each new net also gets a current source into it (named as the voltage source, with i for v), AC off."""
     start, end = subcircuit(text, cell)
     body = text[start:end]
     met = set()
@@ -202,7 +203,44 @@ def open_loop(text, cell, pattern, injections):
     if met != set(injections):
         raise SimulationError(f"{cell}: no feedback devices on {sorted(set(injections) - met)}")
     sources = "".join(f"{name} {new} {old} dc 0 ac 0\n" for old, (new, name) in injections.items())
+    if current:
+        sources += "".join(f"i{name[1:]} 0 {new} dc 0 ac 0\n" for new, name in injections.values())
     return text[:start] + body + sources + text[end:]
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
+
+
+def spice_number(token):
+    """A SPICE value such as 3.67e-14, 36.7f or 1.2meg."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", token.lower())
+    if not found:
+        raise SimulationError(f"{token!r} is not a SPICE number")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def wiring_capacitance(nets, text=None, cell="kolgmc_biquad"):
+    """Sum of the extracted capacitors (C lines) on each net of the drawn cell, to every other net, in F."""
+    start, end = subcircuit(netlist_text() if text is None else text, cell)
+    body = (netlist_text() if text is None else text)[start:end]
+    totals = {net: 0.0 for net in nets}
+    wanted = {net.lower(): net for net in nets}
+    count = 0
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise SimulationError(f"{cell}: capacitor line without a value: {line!r}")
+        count += 1
+        value = spice_number(words[3])
+        for net in {words[1].lower(), words[2].lower()}:
+            if net in wanted:
+                totals[wanted[net]] += value
+    if count == 0:
+        raise SimulationError(f"{cell} holds no extracted capacitor")
+    return totals
 
 
 @functools.cache
@@ -212,27 +250,33 @@ def drawn(cell="kolgmc_biquad"):
 
 
 def loop_nodes(stage):
-    """(V_S node, injected node, source) of one transconductor's V_S loop, in schematic or extracted naming."""
+    """(V_S node, injected node, voltage source, current source) of one transconductor's V_S loop, in schematic
+    or extracted naming."""
     if drawn():
-        return f"xtop.xbiquad.x{stage}_vs", f"xtop.xbiquad.x{stage}_fbx", f"xtop.xbiquad.vinj_{stage}"
-    return f"xtop.xbiquad.x{stage}.vs", f"xtop.xbiquad.x{stage}.fbx", f"xtop.xbiquad.x{stage}.vinj"
+        return (f"xtop.xbiquad.x{stage}_vs", f"xtop.xbiquad.x{stage}_fbx", f"xtop.xbiquad.vinj_{stage}",
+                f"xtop.xbiquad.iinj_{stage}")
+    return (f"xtop.xbiquad.x{stage}.vs", f"xtop.xbiquad.x{stage}.fbx", f"xtop.xbiquad.x{stage}.vinj",
+            f"xtop.xbiquad.x{stage}.iinj")
 
 
 def open_vs_loops(stages, name):
-    """Write the netlist with every transconductor's V_S loop opened at its feedback pair's gates."""
+    """Write the netlist with every transconductor's V_S loop cut at its feedback pair's gates by a voltage
+    source in series, with a current source into the gates' side. The loop stays closed at DC and the gates
+    stay on V_S."""
     if not drawn():
-        return open_netlist(["kolgmc_bota", "kolgmc_bota1"], name)
+        return open_netlist(["kolgmc_bota", "kolgmc_bota1"], name, current=True)
 
     # Magic renumbers the devices, so the feedback pair is found as the PMOS gated by V_S
     injections = {f"x{stage}_vs": (f"x{stage}_fbx", f"vinj_{stage}") for stage in stages}
     text = open_loop(netlist_text(), "kolgmc_biquad",
-                     r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b.*$", injections)
+                     r"(?im)^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b.*$", injections,
+                     current=True)
     path = folder() / f"{name}.spice"
     path.write_text(text)
     return path
 
 
-def open_netlist(cells, name):
+def open_netlist(cells, name, current=False):
     """Write the netlist with each listed cell's loop opened at the gates of its xmfb devices, which share the
     cell's output net."""
     text = netlist_text()
@@ -241,7 +285,8 @@ def open_netlist(cells, name):
         gates = {line.split()[2].lower() for line in text[start:end].splitlines() if line.lower().startswith("xmfb")}
         if len(gates) != 1:
             raise SimulationError(f"{cell}: expected xmfb devices on one gate net, found {sorted(gates)}")
-        text = open_loop(text, cell, r"(?im)^xmfb\S*(?:\s+\S+){4}\s+\S+.*$", {gates.pop(): ("FBX", "vinj")})
+        text = open_loop(text, cell, r"(?im)^xmfb\S*(?:\s+\S+){4}\s+\S+.*$", {gates.pop(): ("FBX", "vinj")},
+                         current)
     path = folder() / f"{name}.spice"
     path.write_text(text)
     return path
@@ -286,10 +331,22 @@ def held_levels():
     return [LEVELS[0], path]
 
 
+def _same_sweep(name, freq, path):
+    check, values = read_ac(path)
+    if len(check) != len(freq) or any(abs(a - b) > 1e-6 * a for a, b in zip(freq, check)):
+        raise MeasureError(f"{name}: {path.name} has other frequencies than {name}_ret.txt")
+    return values
+
+
 def loop_gain(name):
     """T = -v(return)/v(injected) from the two files a loop-gain deck wrote."""
     freq, returned = read_ac(folder() / f"{name}_ret.txt")
-    check, injected = read_ac(folder() / f"{name}_inj.txt")
-    if len(check) != len(freq) or any(abs(a - b) > 1e-6 * a for a, b in zip(freq, check)):
-        raise MeasureError(f"{name}: the two loop-gain files have different frequencies")
-    return freq, -returned / injected
+    return freq, -returned / _same_sweep(name, freq, folder() / f"{name}_inj.txt")
+
+
+def loop_gain_closed(name):
+    """T of a loop cut by a series voltage source, from the voltage run (files _ret and _inj) and the current
+    run (file _cur: the source's branch current with 1 A into the injected node)."""
+    freq, t_voltage = loop_gain(name)
+    branch = _same_sweep(name, freq, folder() / f"{name}_cur.txt")
+    return freq, double_injection(t_voltage, branch / (1.0 - branch))

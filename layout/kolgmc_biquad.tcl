@@ -2,21 +2,23 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/kolgmc_biquad.tcl
 
 # SIZES
-set cap_unit 10.32
-set cap_trim 5.3
+set cap_unit 9.6
+set cap_trim 9.1
 set cap_pitch_x 14.1
 set cap_pitch_y 18.0
 set res_width 1.41
-set res_top_length 88
-set res_bottom_length 127
+set res_top_length 82
+set res_bottom_length 146
 set res_segments 2
 
-# Transconductor devices as {width length}. A split device is drawn as that many equal
-# one-finger units per slice; a fingered one as a single multi-finger instance.
+# Transconductor devices as {width length}, at G's size; G1 draws its followers, copies, tails, pairs and
+# loop mirror at match times the width. A split device is drawn as that many equal one-finger units per
+# slice (or per match); a fingered one as a single multi-finger instance.
 set quad {3 3.5}
-set quad_split 2
+set quad_split 1
 set mirror {5 1}
 set mirror_split 2
+set cascode {15 1}
 set sink {40 1}
 set sink_fingers 4
 set follower {15 4}
@@ -31,10 +33,10 @@ set pair {20 2}
 set pair_split 4
 set loop_mirror {24 2}
 set loop_split 4
-set replica {5 1}
-set triode {0.84 1}
-set miller 10.3
-set zero_length 4
+set replica {15 1}
+set triode {0.9 1}
+set miller {1 8.5 2 16}
+set zero_length {1 4 2 0.6}
 set tail_out {32 2}
 set tail_out_fingers 4
 
@@ -192,13 +194,21 @@ proc channel {top upper lower} {
     return $result
 }
 
-# A drop ends on a rail at y1, which then reaches at least to x
+# A drop ends on a rail at y1, which then reaches at least to x. Two drops that land close together on one
+# rail (a riser from below beside a drop from above) get their via pads joined.
 proc drop {x y0 y1} {
-    global rail_reach
+    global rail_reach rail_vias
     vwire m1 $x $y0 $y1 0.23
     via 1 2 $x $y1
     set key [format %.3f $y1]
     if {![info exists rail_reach($key)] || $rail_reach($key) < $x} {set rail_reach($key) $x}
+    if {![info exists rail_vias($key)]} {set rail_vias($key) {}}
+    foreach other $rail_vias($key) {
+        if {abs($other - $x) < 0.8 && $other != $x} {
+            foreach layer {m1 m2} {rect $layer [expr {min($x, $other) - 0.25}] [expr {$y1 - 0.25}] [expr {max($x, $other) + 0.25}] [expr {$y1 + 0.25}]}
+        }
+    }
+    lappend rail_vias($key) $x
 }
 
 # ROWS
@@ -297,6 +307,26 @@ proc matched {devices count rows dummy} {
     return [lmap sequence $result {concat [list $dummy] $sequence [list $dummy]}]
 }
 
+# Two rows of an odd number of units of each of four devices, with a dummy in the middle of each row. Devices
+# 1 and 2 have one unit more in the top row than below, 3 and 4 the reverse; the second row is the first
+# turned by 180 degrees with 1 and 3, and 2 and 4, exchanged. The top rows were searched for so that every
+# device's centroid lies on the middle column with no two equal neighbours, and each output's pair (1 with 2,
+# 3 with 4) shares one centroid.
+set odd_rows {7 1234241D2314321 9 134123242D134212413 11 12324131432D14342124312}
+proc matched_odd {devices count dummy} {
+    global odd_rows
+    set pattern [split [dict get $odd_rows $count] ""]
+    set top {}
+    foreach k $pattern {
+        if {$k eq "D"} {lappend top $dummy} else {lappend top [lindex $devices [expr {$k - 1}]]}
+    }
+    set bottom {}
+    foreach k [lreverse $pattern] {
+        if {$k eq "D"} {lappend bottom $dummy} else {lappend bottom [lindex $devices [expr {($k + 1) % 4}]]}
+    }
+    return [lmap sequence [list $top $bottom] {concat [list $dummy] $sequence [list $dummy]}]
+}
+
 proc span {items} {
     global bounds
     set total 0.0
@@ -327,6 +357,14 @@ proc with_taps {type net items} {
         lappend result [lindex $items $i]
     }
     lappend result $t
+    return $result
+}
+
+# A tap between every two cells, for rows of large multi-finger devices
+proc tapped {type net items} {
+    set t [list tap $type $net]
+    set result [list $t]
+    foreach item $items {lappend result $item $t}
     return $result
 }
 
@@ -363,17 +401,24 @@ proc isolated_well {b vdd_rail} {
 }
 
 # TRANSCONDUCTOR
-# Rows from the top: PMOS mirrors, cascodes and bias in one VDD n-well, the V_S pairs in
-# their tail wells, the NMOS loop and NLS copies on the substrate, and the quad in its
-# isolated p-well with the two followers in theirs. All rails are m2; every net's rails
-# meet on an m3 trunk at the left, and the ports' trunks run to the bottom edge.
-proc transconductor {name slices joined} {
-    global quad quad_split mirror mirror_split sink sink_fingers follower follower_fingers
+# Rows from the top: the NLS copies and the V_S loop's NMOS on the substrate, the V_S pairs in their tail
+# wells, then one VDD n-well with the tails and cascode bias, the PMOS mirrors and their cascodes, and the
+# quad's two rows in a p-well drawn tight around them, with the followers in their own wells at the bottom.
+# The ports' devices sit next to the bottom edge, where their trunks leave. All rails are m2; every net's
+# rails meet on an m3 trunk at the left. Only the rails of the quad's middle channel run over its p-well.
+proc scaled {size factor} {
+    lassign $size width length
+    return [list [expr {$width * $factor}] $length]
+}
+
+proc transconductor {name slices match joined} {
+    global quad quad_split mirror mirror_split cascode sink sink_fingers follower follower_fingers
     global nls_copy nls_copy_fingers cascode_sink cascode_sink_fingers tail tail_fingers tail_out tail_out_fingers
-    global pair pair_split loop_mirror loop_split replica triode miller
+    global pair pair_split loop_mirror loop_split replica triode zero_length
     global rails channel_bottom row_boxes bounds trunk_pitch rail_reach alias quiet ports port_x
     set rails {}
     array unset rail_reach
+    array unset rail_vias
     set alias $joined
     set quiet [lsort -unique [dict values $joined]]
 
@@ -391,6 +436,7 @@ proc transconductor {name slices joined} {
 
     set quad_unit [units n $quad $quad_split]
     set mirror_unit [units p $mirror $mirror_split]
+    set cascode_unit [units p $cascode $mirror_split]
     set pair_unit [units p $pair $pair_split]
     set loop_unit [units n $loop_mirror $loop_split]
     set tail_cell [fingered p $tail $tail_fingers]
@@ -404,107 +450,111 @@ proc transconductor {name slices joined} {
 
     # Cells are drawn before the transconductor is opened, since drawing one loads it.
     load $name
-    # Mirrors and cascodes
-    set above [channel 0 {} {D1 D4}]
-    set mirrors [matched [list \
-        [list $mirror_unit D1 S5 VDD] [list $mirror_unit D1 S6 VDD] \
-        [list $mirror_unit D4 S7 VDD] [list $mirror_unit D4 S8 VDD]] \
-        [expr {$slices * $mirror_split}] 2 [list $mirror_unit dummy VDD]]
-    set cascodes [matched [list \
-        [list $mirror_unit PC D1 S5] [list $mirror_unit PC OUTP S6] \
-        [list $mirror_unit PC D4 S7] [list $mirror_unit PC OUTN S8]] \
-        [expr {$slices * $mirror_split}] 2 [list $mirror_unit dummy VDD]]
-    set pmos_boxes {}
-    set above [row $above [list [list $x [with_taps n VDD [lindex $mirrors 0]]]] {S5 S6 S7 S8 VDD} {D1 D4}]
-    lappend pmos_boxes {*}$row_boxes
-    set above [row $above [list [list $x [with_taps n VDD [lindex $mirrors 1]]]] {S5 S6 S7 S8 VDD} {PC}]
-    lappend pmos_boxes {*}$row_boxes
-    set above [row $above [list [list $x [with_taps n VDD [lindex $cascodes 0]]]] {D1 OUTP D4 OUTN S5 S6 S7 S8 VDD} {PC}]
-    lappend pmos_boxes {*}$row_boxes
-    set above [row $above [list [list $x [with_taps n VDD [lindex $cascodes 1]]]] {D1 OUTP D4 OUTN S5 S6 S7 S8 VDD} {PT PC}]
-    lappend pmos_boxes {*}$row_boxes
 
-    # Tails and cascode bias
-    set bias [list \
-        [list $tail_cell PT PT VDD] [list $tail_out_cell PT T1 VDD] [list $tail_out_cell PT T2 VDD] \
-        [list $replica_cell PC PC PX] [list $triode_cell PC PX VDD]]
-    set above [row $above [list [list $x [with_taps n VDD $bias]]] {PT T1 T2 PC PX VDD} {} ]
-    lappend pmos_boxes {*}$row_boxes
-    nwell_box [union $pmos_boxes]
+    # NLS copies
+    set above [channel 0 {} {NLS}]
+    set copies [concat \
+        [lrepeat $match [list $copy_cell NLS VX VSS]] [lrepeat $match [list $copy_cell NLS VY VSS]] \
+        [list [list $copy_cell NLS PT VSS] [list $cascode_sink_cell NLS PC VSS]]]
+    set above [row $above [list [list $x [tapped p VSS $copies]]] {VX VY PT PC VSS} {DM Y}]
+    set right [lindex [lindex $row_boxes 0] 2]
+
+    # Loop mirror and V_S sinks
+    set loop {}
+    set a [list $loop_unit DM DM VSS]
+    set b [list $loop_unit DM Y VSS]
+    for {set i 0} {$i < $loop_split * $match / 2} {incr i} {lappend loop $a $b $b $a}
+    for {set i 0} {$i < $slices} {incr i} {lappend loop [list $sink_cell Y VS VSS]}
+    set above [row $above [list [list $x [with_taps p VSS $loop]]] {DM Y VS VSS} {}]
+    set miller_y [dict get $above VS]
+    set miller_top [dict get $above Y]
+    set miller_vs [format %.3f $miller_y]
+    set right [expr {max($right, [lindex [lindex $row_boxes 0] 2])}]
     set above [channel [expr {$channel_bottom - 3.0}] {} {VX VS VY}]
 
     # V_S pairs, each in its tail's n-well
     set a [list $pair_unit VX Y T1]
     set b [list $pair_unit VS DM T1]
     set first {}
-    for {set i 0} {$i < $pair_split / 2} {incr i} {lappend first $a $b $b $a}
+    for {set i 0} {$i < $pair_split * $match / 2} {incr i} {lappend first $a $b $b $a}
     set a [list $pair_unit VS DM T2]
     set b [list $pair_unit VY Y T2]
     set second {}
-    for {set i 0} {$i < $pair_split / 2} {incr i} {lappend second $a $b $b $a}
+    for {set i 0} {$i < $pair_split * $match / 2} {incr i} {lappend second $a $b $b $a}
     set first [with_taps n T1 $first]
     set second_x [expr {$x + [span $first] + 3.0}]
     set above [row $above [list [list $x $first] [list $second_x [with_taps n T2 $second]]] {Y DM T1 T2} {}]
     foreach b $row_boxes {nwell_box $b}
-    set above [channel [expr {$channel_bottom - 3.0}] {} {DM Y}]
+    set above [channel [expr {$channel_bottom - 3.0}] {} {PT PC}]
 
-    # Loop mirror and V_S sinks
-    set loop {}
-    set a [list $loop_unit DM DM VSS]
-    set b [list $loop_unit DM Y VSS]
-    for {set i 0} {$i < $loop_split / 2} {incr i} {lappend loop $a $b $b $a}
-    for {set i 0} {$i < $slices} {incr i} {lappend loop [list $sink_cell Y VS VSS]}
-    set above [row $above [list [list $x [with_taps p VSS $loop]]] {DM Y VS VSS} {NLS}]
-    set miller_y [dict get $above VS]
-    set miller_top [dict get $above Y]
-    set miller_vs [format %.3f $miller_y]
+    # Tails and cascode bias, mirrors and cascodes
+    set bias [concat [list [list $tail_cell PT PT VDD]] \
+        [lrepeat $match [list $tail_out_cell PT T1 VDD]] [lrepeat $match [list $tail_out_cell PT T2 VDD]] \
+        [list [list $replica_cell PC PC PX] [list $triode_cell PC PX VDD]]]
+    set pmos_boxes {}
+    set above [row $above [list [list $x [tapped n VDD $bias]]] {PT T1 T2 PC PX VDD} {D1 D4}]
+    lappend pmos_boxes {*}$row_boxes
+    set mirrors [matched [list \
+        [list $mirror_unit D1 S5 VDD] [list $mirror_unit D1 S6 VDD] \
+        [list $mirror_unit D4 S7 VDD] [list $mirror_unit D4 S8 VDD]] \
+        [expr {$slices * $mirror_split}] 2 [list $mirror_unit dummy VDD]]
+    set cascodes [matched [list \
+        [list $cascode_unit PC D1 S5] [list $cascode_unit PC OUTP S6] \
+        [list $cascode_unit PC D4 S7] [list $cascode_unit PC OUTN S8]] \
+        [expr {$slices * $mirror_split}] 2 [list $cascode_unit dummy VDD]]
+    set above [row $above [list [list $x [with_taps n VDD [lindex $mirrors 0]]]] {S5 S6 S7 S8 VDD} {D1 D4}]
+    lappend pmos_boxes {*}$row_boxes
+    set above [row $above [list [list $x [with_taps n VDD [lindex $mirrors 1]]]] {S5 S6 S7 S8 VDD} {PC}]
+    lappend pmos_boxes {*}$row_boxes
+    set above [row $above [list [list $x [with_taps n VDD [lindex $cascodes 0]]]] {D1 OUTP D4 OUTN S5 S6 S7 S8 VDD} {PC}]
+    lappend pmos_boxes {*}$row_boxes
+    # OUTP is the channel's lowest upper rail: G1's INN joins it, and the quad's gates rise to it from below
+    # without crossing the cascodes' drops.
+    set above [row $above [list [list $x [with_taps n VDD [lindex $cascodes 1]]]] {D1 D4 OUTN S5 S6 S7 S8 VDD OUTP} {INP INN}]
+    lappend pmos_boxes {*}$row_boxes
+    nwell_box [union $pmos_boxes]
+    foreach b $pmos_boxes {set right [expr {max($right, [lindex $b 2])}]}
 
-    # NLS copies
-    set copies [list \
-        [list $copy_cell NLS VX VSS] [list $copy_cell NLS VY VSS] \
-        [list $copy_cell NLS PT VSS] [list $cascode_sink_cell NLS PC VSS]]
-    set above [row $above [list [list $x [with_taps p VSS $copies]]] {VX VY PT PC VSS} {INP INN}]
-    set right [lindex [lindex $row_boxes 0] 2]
-
-    # Quad and followers
-    set quads [matched [list \
+    # Quad, two rows in one tight p-well: only the middle channel lies inside it
+    set devices [list \
         [list $quad_unit INP D1 VS] [list $quad_unit INN OUTP VS] \
-        [list $quad_unit INP OUTN VS] [list $quad_unit INN D4 VS]] \
-        [expr {$slices * $quad_split}] 4 [list $quad_unit dummy VS]]
-    set quad_boxes {}
-    # The followers sit one deep n-well spacing right of the quad.
-    set follower_x [expr {$x + [span [with_taps p VS [lindex $quads 0]]] + 12.0}]
-    set followers [list \
-        0 [with_taps p VX [list [list $follower_cell INP VDD VX]]] \
-        2 [with_taps p VY [list [list $follower_cell INN VDD VY]]]]
-    for {set r 0} {$r < 4} {incr r} {
-        set segments [list [list $x [with_taps p VS [lindex $quads $r]]]]
-        if {[dict exists $followers $r]} {lappend segments [list $follower_x [dict get $followers $r]]}
-        if {$r < 3} {
-            set above [row $above $segments {D1 OUTP OUTN D4 VS VDD VX VY} {INP VSS INN}]
-        } else {
-            set above [row $above $segments {D1 OUTP OUTN D4 VS VDD} {}]
-        }
-        lappend quad_boxes [lindex $row_boxes 0]
-        if {[dict exists $followers $r]} {isolated_well [lindex $row_boxes 1] [dict get $above VDD]}
-        set right [expr {max($right, [lindex [lindex $row_boxes end] 2])}]
+        [list $quad_unit INP OUTN VS] [list $quad_unit INN D4 VS]]
+    if {$slices % 2} {
+        set quads [matched_odd $devices $slices [list $quad_unit dummy VS]]
+    } else {
+        set quads [matched $devices [expr {$slices * $quad_split}] 2 [list $quad_unit dummy VS]]
     }
-    set bottom [expr {$channel_bottom - 1.0}]
+    set quad_boxes {}
+    set above [row $above [list [list $x [with_taps p VS [lindex $quads 0]]]] {D1 OUTP OUTN D4 VS} {INP INN}]
+    lappend quad_boxes {*}$row_boxes
+    set above [row $above [list [list $x [with_taps p VS [lindex $quads 1]]]] {D1 OUTP OUTN D4 VS VDD} {}]
+    lappend quad_boxes {*}$row_boxes
     isolated_well [union $quad_boxes] [dict get $above VDD]
+    foreach b $quad_boxes {set right [expr {max($right, [lindex $b 2])}]}
+
+    # Followers, each in its own p-well, one deep n-well spacing below the quad's
+    set above [channel [expr {$channel_bottom - 5.0}] {} {INP INN}]
+    set first [tapped p VX [lrepeat $match [list $follower_cell INP VDD VX]]]
+    set second_x [expr {$x + [span $first] + 12.0}]
+    set second [tapped p VY [lrepeat $match [list $follower_cell INN VDD VY]]]
+    set above [row $above [list [list $x $first] [list $second_x $second]] {VDD VX VY} {}]
+    foreach b $row_boxes {isolated_well $b [dict get $above VDD]}
+    set bottom [expr {$channel_bottom - 1.0}]
 
     # Miller capacitor to the right of the substrate rows, and its zero resistor in the gap before it, standing
     # above the channel: the lower head drops to the Y rail, the upper head rises to m4 and the top plate.
+    set half [expr {[dict get $zero_length $match] / 2.0 + 1.0}]
     set rx [expr {$right + 3.0}]
-    set ry [expr {$miller_top + 9.0}]
-    place zero $rx $ry
-    vwire m1 $rx $miller_top [expr {$ry - 3.0}] 0.23
+    set ry [expr {$miller_top + 6.0 + $half}]
+    place zero_$match $rx $ry
+    vwire m1 $rx $miller_top [expr {$ry - $half}] 0.23
     via 1 2 $rx $miller_top
-    via 1 4 $rx [expr {$ry + 3.0}]
-    lassign $bounds(miller) bx0 by0 bx1 by1
+    via 1 4 $rx [expr {$ry + $half}]
+    lassign $bounds(miller_$match) bx0 by0 bx1 by1
     set mx [expr {$rx + 3.0 - $bx0}]
     set my $miller_y
-    place miller $mx $my
-    vwire m4 $rx [expr {$my + 2.5}] [expr {$ry + 3.0}] 0.6
+    place miller_$match $mx $my
+    vwire m4 $rx [expr {$my + 2.5}] [expr {$ry + $half}] 0.6
     hwire m4 [expr {$my + 2.5}] [expr {$rx - 0.3}] [expr {$mx + $bx0 + 2.0}] 0.6
     hwire m3 $my [expr {$mx + $bx1 - 0.5}] [expr {$mx + $bx1 + 1.0}] 0.6
     via 2 3 [expr {$mx + $bx1 + 1.0}] $my
@@ -535,8 +585,8 @@ proc transconductor {name slices joined} {
 # CELLS
 device cap_unit sky130_fd_pr__cap_mim_m3_1 [list w $cap_unit l $cap_unit]
 device cap_trim sky130_fd_pr__cap_mim_m3_1 [list w $cap_trim l $cap_trim]
-device miller sky130_fd_pr__cap_mim_m3_1 [list w $miller l $miller]
-device zero sky130_fd_pr__res_high_po_0p35 [list l $zero_length guard 0]
+dict for {match side} $miller {device miller_$match sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]}
+dict for {match length} $zero_length {device zero_$match sky130_fd_pr__res_high_po_0p35 [list l $length guard 0]}
 set res_top_segment [expr {$res_top_length / double($res_segments)}]
 set res_bottom_segment [expr {$res_bottom_length / double($res_segments)}]
 device res_top sky130_fd_pr__res_high_po_1p41 \
@@ -547,8 +597,8 @@ device res_bottom sky130_fd_pr__res_high_po_1p41 \
 # G1's INN and OUTP are both node A, so they share one quiet rail in each channel.
 set ports {VDD VSS INP INN OUTP OUTN NLS}
 set port_x {}
-foreach {name slices joined} {kolgmc_bota 5 {} kolgmc_bota1 7 {INN OUTP}} {
-    set bottom($name) [transconductor $name $slices $joined]
+foreach {name slices match joined} {kolgmc_bota 7 1 {} kolgmc_bota1 11 2 {INN OUTP}} {
+    set bottom($name) [transconductor $name $slices $match $joined]
     select top cell
     set b [box values]
     property FIXED_BBOX $b
@@ -561,18 +611,41 @@ foreach {name slices joined} {kolgmc_bota 5 {} kolgmc_bota1 7 {INN OUTP}} {
 
 load kolgmc_biquad
 
+# FLOORPLAN
+# The capacitor array sits between the transconductors: G1 and G2, drawn mirrored so that their port
+# trunks face it, on its left, G3 on its right, and the dummy loads beyond G3. A and B reach every port
+# over short bus rails.
+lassign $bounds(cap_unit) ux0 uy0 ux1 uy1
+set columns 8
+set rows 6
+set array_right [expr {($columns - 1) * $cap_pitch_x}]
+set array_top [expr {($rows - 1) * $cap_pitch_y}]
+set g2_right [expr {$ux0 - 8.0}]
+set g1_right [expr {$g2_right - ([lindex $bounds(kolgmc_bota) 2] - [lindex $bounds(kolgmc_bota) 0]) - 6.0}]
+lassign $bounds(cap_trim) tx0 ty0 tx1 ty1
+set trim_x [expr {$array_right + $ux1 + 1.5 - $tx0}]
+set g3_left [expr {$trim_x + $tx1 + 8.0}]
+set left [expr {$g1_right - ([lindex $bounds(kolgmc_bota1) 2] - [lindex $bounds(kolgmc_bota1) 0]) - 4.0}]
+
 # BUS
 # Horizontal m2 rails below the core, each only as long as its drops. A and B run between
-# supply rails, since a bare neighbour would couple them over hundreds of microns.
-set bus_nets {VSS VDD DUM1 DUM2 DUM3 NLS VCM VSS_A A VDD_B B VSS_INS INS}
+# supply rails, so that no signal rail lies beside them, with an empty slot on each side. Their ports
+# are labelled on their spines, so that they reach only their drops.
+set bus_nets {VSS VDD DUM1 DUM2 DUM3 NLS VCM VSS_A {} A {} VDD_B {} B {} VSS_INS INS}
 set bus_top -7.5
 set bus_pitch 1.2
 set bus {}
 set reach {}
 set index 0
 foreach net $bus_nets {
-    dict set bus $net [expr {$bus_top - $index * $bus_pitch}]
-    dict set reach $net {-3.5 -1.0}
+    if {$net ne ""} {
+        dict set bus $net [expr {$bus_top - $index * $bus_pitch}]
+        if {$net in {A B}} {
+            dict set reach $net {1e9 -1e9}
+        } else {
+            dict set reach $net [list [expr {$left - 3.5}] [expr {$left - 1.0}]]
+        }
+    }
     incr index
 }
 proc tap_bus {net x} {
@@ -582,28 +655,26 @@ proc tap_bus {net x} {
 }
 
 # CAPACITOR ARRAY
-# Seven by five units: a checkerboard of eight B and five A units in the middle five by three, with A at its
-# centre and dummies at the two ends of the middle row, ringed by dummies whose plates both sit on VSS. Top
-# plates reach m5 lines that run in the gaps between rows, A above its units and B below, so no line crosses
-# the other net's plate.
+# Eight by six units: a checkerboard of twelve A and twelve B units in the middle six by four, so that both
+# centroids fall on the array's centre, ringed by dummies whose plates both sit on VSS. Top plates reach m5
+# lines that run in the gaps between rows, A above its units and B below, so no line crosses the other
+# net's plate.
 set line_offset 3.5
 set line_width 1.8
 set line_gap 7.2
-set array_right [expr {6 * $cap_pitch_x}]
-set array_top [expr {4 * $cap_pitch_y}]
 set a_end 0
 set b_start $array_right
-for {set column 0} {$column < 7} {incr column} {
-    for {set row 0} {$row < 5} {incr row} {
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
         set x [expr {$column * $cap_pitch_x}]
         set y [expr {$row * $cap_pitch_y}]
         place cap_unit $x $y
-        if {$column == 0 || $column == 6 || $row == 0 || $row == 4 || ($row == 2 && ($column == 1 || $column == 5))} {
+        if {$column == 0 || $column == $columns - 1 || $row == 0 || $row == $rows - 1} {
             set edge [expr {$x + $cap_unit / 2}]
             rect m4 [expr {$edge - 1.1}] [expr {$y - 1.0}] [expr {$edge + 0.6}] [expr {$y + 1.0}]
             continue
         }
-        if {($column + $row) % 2 == 1} {
+        if {($column + $row) % 2 == 0} {
             set yv [expr {$y + $line_offset}]
             set yl [expr {$y + $line_gap}]
             set a_end [expr {max($a_end, $x)}]
@@ -618,37 +689,60 @@ for {set column 0} {$column < 7} {incr column} {
 }
 
 # Bottom plates
-lassign $bounds(cap_unit) ux0 uy0 ux1 uy1
 rect m3 $ux0 $uy0 [expr {$array_right + $ux1}] [expr {$array_top + $uy1}]
 
 # Lines and spines
-for {set row 1} {$row < 4} {incr row} {
+for {set row 1} {$row < $rows - 1} {incr row} {
     set y [expr {$row * $cap_pitch_y}]
     hwire m5 [expr {$y + $line_gap}] [expr {-$line_width / 2}] [expr {$a_end + $line_width / 2}] $line_width
     hwire m5 [expr {$y - $line_gap}] [expr {$b_start - $line_width / 2}] [expr {$array_right + $line_width / 2}] $line_width
 }
 set a_rail [dict get $bus A]
 set b_rail [dict get $bus B]
-vwire m5 0 [expr {$a_rail - 1.0}] [expr {3 * $cap_pitch_y + $line_gap + $line_width / 2}] $line_width
-vwire m5 $array_right [expr {$b_rail - 1.0}] [expr {3 * $cap_pitch_y - $line_gap + $line_width / 2}] $line_width
+vwire m5 0 [expr {$a_rail - 1.0}] [expr {($rows - 2) * $cap_pitch_y + $line_gap + $line_width / 2}] $line_width
+vwire m5 $array_right [expr {$b_rail - 1.0}] [expr {($rows - 2) * $cap_pitch_y - $line_gap + $line_width / 2}] $line_width
 via 2 5 0 $a_rail
 via 2 5 $array_right $b_rail
 tap_bus A 0
 tap_bus B $array_right
 
-# Trims beside the array: node A's on the left, on A's spine, and node B's on the right, on B's
-lassign $bounds(cap_trim) tx0 ty0 tx1 ty1
-set trim_a_x [expr {$ux0 - 1.5 - $tx1}]
-set trim_y [expr {$cap_pitch_y}]
-place cap_trim $trim_a_x $trim_y
-rect m3 [expr {$trim_a_x + $tx0}] [expr {$trim_y + $ty0}] -6 [expr {$trim_y + $ty1}]
-via 4 5 [expr {$trim_a_x - 1.0}] $trim_y
-hwire m5 $trim_y [expr {$trim_a_x - 1.0}] 0 $line_width
-set trim_x [expr {$array_right + $ux1 + 1.5 - $tx0}]
+# Node B's trim beside the array, on B's spine, its bottom plate on the array's sheet
+set trim_y $cap_pitch_y
 place cap_trim $trim_x $trim_y
-rect m3 [expr {$array_right + 6}] [expr {$trim_y + $ty0}] [expr {$trim_x + $tx1}] [expr {$trim_y + $ty1}]
+rect m3 [expr {$array_right + $ux1 - 0.5}] [expr {$trim_y + $ty0}] [expr {$trim_x + $tx1}] [expr {$trim_y + $ty1}]
 via 4 5 [expr {$trim_x - 1.0}] $trim_y
-hwire m5 $trim_y $array_right [expr {$trim_x}] $line_width
+hwire m5 $trim_y $array_right $trim_x $line_width
+
+# VSS from the bus to the bottom plates, in the gap left of the array
+set xv [expr {$ux0 - 4.0}]
+via 2 3 $xv [dict get $bus VSS]
+tap_bus VSS $xv
+vwire m3 $xv [dict get $bus VSS] 0 1.0
+hwire m3 0 $array_right $xv 2.0
+
+# TRANSCONDUCTORS
+# Port trunks leave a transconductor's bottom edge; a joined port has none.
+proc place_transconductor {cell x nets orient} {
+    global bounds bottom ports port_x bus
+    lassign $bounds($cell) x0 y0 x1 y1
+    set oy [expr {-6.0 - $bottom($cell)}]
+    if {$orient eq "h"} {set ox [expr {$x + $x0}]} else {set ox [expr {$x - $x0}]}
+    place $cell $ox $oy $orient
+    foreach port $ports net $nets {
+        if {![dict exists $port_x $cell $port]} continue
+        set tx [dict get $port_x $cell $port]
+        if {$orient eq "h"} {set tx [expr {$ox - $tx}]} else {set tx [expr {$ox + $tx}]}
+        set yr [dict get $bus $net]
+        vwire m3 $tx $yr -6.0 0.4
+        via 2 3 $tx $yr
+        tap_bus $net $tx
+    }
+    if {$orient eq "h"} {return [expr {$ox - $x1}]}
+    return [expr {$ox + $x1}]
+}
+place_transconductor kolgmc_bota1 $g1_right {VDD VSS INS A A DUM1 NLS} h
+place_transconductor kolgmc_bota $g2_right {VDD VSS A VCM B DUM2 NLS} h
+set g3_right [place_transconductor kolgmc_bota $g3_left {VDD VSS B VCM DUM3 A NLS} 0]
 
 # DUMMY LOADS
 # Each resistor is two series bars of one generator row: bars 2k and 2k+1 join at the top,
@@ -678,54 +772,25 @@ proc resistor_row {cell length x bottom nets} {
     tap_bus VSS $xg
 }
 
-set res_x [expr {$trim_x + $tx1 + 8.0}]
+set res_x [expr {$g3_right + 10.0}]
 resistor_row res_top $res_top_segment $res_x -6.0 {VDD DUM1 VDD DUM2 VDD DUM3}
 resistor_row res_bottom $res_bottom_segment [expr {$res_x + 15.0}] -6.0 {DUM1 VSS DUM2 VSS DUM3 VSS}
 
-# VSS from the bus to the bottom plates
-set xv [expr {$res_x - 6.5}]
-via 2 3 $xv [dict get $bus VSS]
-tap_bus VSS $xv
-vwire m3 $xv [dict get $bus VSS] 0 1.0
-hwire m3 0 $array_right $xv 2.0
-
-# TRANSCONDUCTORS
-# Port trunks leave a transconductor's bottom edge; a joined port has none.
-set instances {
-    kolgmc_bota1 {VDD VSS INS A A DUM1 NLS}
-    kolgmc_bota  {VDD VSS A VCM B DUM2 NLS}
-    kolgmc_bota  {VDD VSS B VCM DUM3 A NLS}
-}
-set x [expr {$res_x + 30.0}]
-foreach {cell nets} $instances {
-    lassign $bounds($cell) x0 y0 x1 y1
-    set ox [expr {$x - $x0}]
-    set oy [expr {-6.0 - $bottom($cell)}]
-    place $cell $ox $oy
-    foreach port $ports net $nets {
-        if {![dict exists $port_x $cell $port]} continue
-        set tx [expr {$ox + [dict get $port_x $cell $port]}]
-        set yr [dict get $bus $net]
-        vwire m3 $tx $yr -6.0 0.4
-        via 2 3 $tx $yr
-        tap_bus $net $tx
-    }
-    set x [expr {$ox + $x1 + 6.0}]
-}
 # Shield rails join their supplies at the left end
-foreach {shield net x} {VSS_A VSS -3.0 VDD_B VDD -2.0 VSS_INS VSS -3.0} {
+foreach {shield net x} [list VSS_A VSS [expr {$left - 3.0}] VDD_B VDD [expr {$left - 2.0}] VSS_INS VSS [expr {$left - 3.0}]] {
     vwire m3 $x [dict get $bus $shield] [dict get $bus $net] 0.4
     via 2 3 $x [dict get $bus $shield]
     via 2 3 $x [dict get $bus $net]
     tap_bus $shield $x
-    dict set reach $shield [list -3.5 [lindex [dict get $reach [string map {_A "" _B "" _INS ""} $shield]] 1]]
+    dict set reach $shield [list [expr {$left - 3.5}] [lindex [dict get $reach [string map {_A "" _B "" _INS ""} $shield]] 1]]
 }
 dict for {net yr} $bus {hwire m2 $yr {*}[dict get $reach $net] 0.5}
 
 # PORTS
 set index 1
-foreach net {VDD VSS INS VCM NLS A B} {
-    label_port $net m2 -1.5 [dict get $bus $net] $index
+foreach {net x} [list VDD [expr {$left - 1.5}] VSS [expr {$left - 1.5}] INS [expr {$left - 1.5}] \
+        VCM [expr {$left - 1.5}] NLS [expr {$left - 1.5}] A 0 B $array_right] {
+    label_port $net m2 $x [dict get $bus $net] $index
     incr index
 }
 

@@ -13,8 +13,8 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kolgmc.measure import (MeasureError, code_steps, f3db, fit_lowpass2, flatness_db, integrated_noise,
-                            phase_margin, print_figures, read_ac, read_ac_nodes, read_noise, read_tran, thd,
+from kolgmc.measure import (MeasureError, code_steps, double_injection, f3db, fit_lowpass2, flatness_db,
+                            integrated_noise, phase_margin, print_figures, read_ac, read_ac_nodes, read_noise, read_tran, thd,
                             tone, worst)
 
 BOLTZMANN = 1.380649e-23
@@ -235,6 +235,32 @@ def test_phase_margin_two_pole_loop(delay):
     pm, ugf = phase_margin(freq, loop)
     assert pm == pytest.approx(expected, abs=0.1)
     assert ugf == pytest.approx(omega / (2 * np.pi), rel=2e-3)
+
+
+def test_double_injection_recovers_loaded_loop():
+    # An amplifier of gain A behind output impedance Zs, driving a load Zl at the cut: the voltage run reads
+    # Tv = A + Zs/Zl, the current run Ti = (A + 1) Zl/Zs, and the loop with its load is A Zl/(Zs + Zl).
+    freq = np.logspace(4, 9, 101)
+    s = 2j * np.pi * freq
+    gain = 300.0 / (1 + s / (2 * np.pi * 1e6))
+    source = 500.0 / (1 + s * 500.0 * 1e-12)
+    load = 1.0 / (s * 0.4e-12)
+    ratio = source / load
+    expected = gain / (1 + ratio)
+    t = double_injection(gain + ratio, (gain + 1) / ratio)
+    assert np.allclose(t, expected, rtol=1e-9)
+
+    # The voltage run alone is wrong where the load matters
+    assert np.max(np.abs(gain + ratio - expected) / np.abs(expected)) > 0.05
+
+
+def test_double_injection_errors():
+    with pytest.raises(MeasureError, match="points"):
+        double_injection(np.ones(5), np.ones(4))
+    with pytest.raises(MeasureError, match="NaN"):
+        double_injection(np.array([1.0, np.nan]), np.ones(2))
+    with pytest.raises(MeasureError, match="zero"):
+        double_injection(np.array([-1.0, 1.0]), np.array([-1.0, 1.0]))
 
 
 def test_phase_margin_errors():

@@ -7,7 +7,11 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kolgmc.spice import SimulationError, from_rest, guess_levels
+import numpy as np
+
+from kolgmc.measure import MeasureError
+from kolgmc.spice import (SimulationError, from_rest, guess_levels, loop_gain_closed, spice_number,
+                          wiring_capacitance)
 
 # The shape of ngspice's 'print all' after an op, cut to a few lines of each kind
 PRINTED = """\
@@ -48,3 +52,81 @@ def test_guess_unparsed_or_infinite_value_raises(value):
                                         ("tran 20n 16u\n", False), ("ac dec 40 1e5 1e8\n* uic in a comment\n", False)])
 def test_uic_transient_runs_without_the_guess(body, rest):
     assert from_rest(body) is rest
+
+
+def write_ac(path, freq, values, name):
+    lines = [f" frequency {name} {name}"]
+    lines += [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(freq, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_loop_gain_closed_from_the_two_runs(tmp_path, monkeypatch):
+    # The cut: V(x) = V(y) + Vi, the load Zl at x, the amplifier (gain A, output impedance Zs) at y.
+    freq = np.logspace(4, 9, 41)
+    s = 2j * np.pi * freq
+    gain = 200.0 / (1 + s / (2 * np.pi * 2e6))
+    source = 800.0 + 0j
+    load = 1.0 / (s * 0.3e-12)
+    t_voltage = gain + source / load
+    t_current = (gain + 1) * load / source
+
+    # Voltage run with Vi = 1; current run with 1 A into x, the source's branch current from x to y
+    injected = 1.0 / (1.0 + t_voltage)
+    write_ac(tmp_path / "loop_ret.txt", freq, -t_voltage * injected, "v(y)")
+    write_ac(tmp_path / "loop_inj.txt", freq, injected, "v(x)")
+    write_ac(tmp_path / "loop_cur.txt", freq, t_current / (1.0 + t_current), "vi#branch")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    got_freq, loop = loop_gain_closed("loop")
+    assert np.allclose(got_freq, freq)
+    assert np.allclose(loop, gain * load / (source + load), rtol=1e-6)
+
+    # A branch current of the wrong sign gives another loop
+    write_ac(tmp_path / "loop_cur.txt", freq, -t_current / (1.0 + t_current), "vi#branch")
+    _, wrong = loop_gain_closed("loop")
+    assert not np.allclose(wrong, gain * load / (source + load), rtol=1e-2)
+
+    # A current run on other frequencies fails
+    write_ac(tmp_path / "loop_cur.txt", freq * 1.01, t_current / (1.0 + t_current), "vi#branch")
+    with pytest.raises(MeasureError, match="frequencies"):
+        loop_gain_closed("loop")
+
+
+@pytest.mark.parametrize("token, value", [("3.6696e-14", 3.6696e-14), ("36.7f", 36.7e-15), ("1.2meg", 1.2e6),
+                                          ("2p", 2e-12), ("5", 5.0), ("1e3", 1e3)])
+def test_spice_number(token, value):
+    assert spice_number(token) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("token", ["", "f", "1..2", "abc", "1.2.3"])
+def test_spice_number_refuses_garbled(token):
+    with pytest.raises(SimulationError):
+        spice_number(token)
+
+
+EXTRACTED = """\
+.subckt kolgmc_biquad VDD VSS INS VCM NLS A B
+X0 xg2_vs VCM B xg2_vs sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3.5
+C0 A VSS 100f
+C1 a xg1_vs 2.5e-14
+C2 B A 15f
+C3 B VSS 0.2p
+.ends
+"""
+
+
+def test_wiring_capacitance_sums_each_net():
+    totals = wiring_capacitance(["A", "B", "xg1_VS"], EXTRACTED)
+    assert totals["A"] == pytest.approx(140e-15)
+    assert totals["B"] == pytest.approx(215e-15)
+    assert totals["xg1_VS"] == pytest.approx(25e-15)
+
+
+def test_wiring_capacitance_refuses_missing_values_and_cells():
+    with pytest.raises(SimulationError, match="without a value"):
+        wiring_capacitance(["A"], EXTRACTED.replace("C3 B VSS 0.2p", "C3 B VSS"))
+    with pytest.raises(SimulationError, match="not a SPICE number"):
+        wiring_capacitance(["A"], EXTRACTED.replace("0.2p", "0.2pp!"))
+    with pytest.raises(SimulationError, match="no extracted capacitor"):
+        wiring_capacitance(["A"], "\n".join(l for l in EXTRACTED.splitlines() if not l.startswith("C")))
+    with pytest.raises(SimulationError, match="no subcircuit"):
+        wiring_capacitance(["A"], EXTRACTED.replace("kolgmc_biquad", "other"))
