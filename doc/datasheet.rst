@@ -4,7 +4,7 @@ kolgmc datasheet
 kolgmc is a second-order gm-C lowpass whose -3 dB frequency is trimmed to 10 MHz by a 5-bit code, the
 channel-select and anti-alias filter in front of a receiver's baseband ADC. It is built on SKY130's 5 V
 devices and runs from 3.0 to 3.6 V over -40 to 85 C. A biquad of three balanced-output transconductors (G1 of
-seven unit slices, G2 and G3 of five) and two grounded MIM capacitors sets the response; a resistor-string
+eleven unit slices, G2 and G3 of seven) and two equal grounded MIM capacitors sets the response; a resistor-string
 DAC, a buffer and a current copy set the transconductors' tuning current from the code; level-shifting
 followers carry IN and the VDD/2 reference to the core, and a source follower drives OUT.
 
@@ -13,9 +13,10 @@ G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, an
 schematics with junction areas and estimated wire loads; **extracted layout** is the core alone; **model** is
 the behavioural model (kolgmc/model.py) with its parameters from the model bench's block simulations at the
 same corner. Unless a line says otherwise, the figures come from the sign-off run, ``signoff run
-signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml``, as ``.ci/run`` made it on a clean clone of
-commit 41c157c (Run times note).
-The records outside CI (``make records``, ``make mismatch100``) are in the Records note.
+signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml``, on the tree of commit 776d7ed, with the
+core as redrawn after its review (design notes, Redrawn core).
+The records outside CI (``make records``, ``make mismatch100``) are in the Records note; they were made on the
+core before its redraw (commit 0822a5d) and have not been run on the redrawn core.
 
 Ports and pin levels
 --------------------
@@ -81,10 +82,12 @@ IN is driven through 1 kOhm from a source at VDD/2, IBIAS gets 10 uA from a nois
 pin is driven through 1 kOhm, and OUT is loaded with 500 Ohm in series with 1 pF. Every bench finds its own
 best code, the code whose -3 dB frequency lies nearest 10 MHz. fo is the -3 dB frequency against the gain at
 100 kHz. Q is fitted to the response between fo/10 and 2 fo with a second-order lowpass and an excess delay.
-Every simulation runs with reltol = 1e-4. The input's DC range is not yet given: with IN 50 mV above VDD/2,
-THD at ss_hot is -37.45 dB, and 50 mV below, ff_cold gives -37.3 dB (design review, Review of the drawn
-core, R14; signoff/pending, r14_input_dc_range). The crossings between the corners are in the Crossing runs
-note, where THD at sf_hot misses (signoff/pending, corner_crossings).
+Every simulation runs with reltol = 1e-4. The input's DC range is not yet given: on the core before its
+redraw, with IN 50 mV above VDD/2, THD at ss_hot was -37.45 dB, and 50 mV below, ff_cold gave -37.3 dB (design
+review, Review of the drawn core, R14; signoff/pending, r14_input_dc_range). The redrawn core swings B 12 %
+further and keeps 0.6 dB of THD to spare at ss_hot at VDD/2, and its offsets were not run. The crossings
+between the corners are in the Crossing runs note, where THD misses at sf_hot and at ss with R and C low at
+-40 C (signoff/pending, corner_crossings).
 
 Every row at every corner
 -------------------------
@@ -105,47 +108,47 @@ signoff/pending.
      - Source
    * - fo_trimmed: fo at the best code (MHz)
      - 9.7 to 10.3
-     - 9.85
-     - 10.02
-     - 10.06
-     - 10.11
+     - 9.96
+     - 10.22
+     - 10.04
      - 10.14
+     - 10.21
      - extracted core
    * - trim_span_low: fo at code 0 (MHz)
      - 9.7 or less
-     - 4.38
-     - 2.36
-     - 4.12
-     - 9.20
-     - 2.21
+     - 4.49
+     - 2.48
+     - 4.46
+     - 9.23
+     - 2.34
      - extracted core
    * - trim_span_high: fo at code 31 (MHz)
      - 10.3 or more
-     - 18.59
-     - 10.42
-     - 19.29
-     - 35.64
-     - 10.69
+     - 18.80
+     - 10.68
+     - 20.13
+     - 35.67
+     - 10.73
      - extracted core
    * - q_low: lowest Q over 32 codes
      - 0.6363 or more
-     - 0.702
-     - 0.683
-     - 0.691
-     - 0.715
-     - 0.684
+     - 0.703
+     - 0.696
+     - 0.692
+     - 0.700
+     - 0.696
      - extracted core
    * - q_high: highest Q over 32 codes
      - 0.7777 or less
-     - 0.706
-     - 0.686
-     - 0.695
-     - 0.729
-     - 0.688
+     - 0.717
+     - 0.704
+     - 0.710
+     - 0.733
+     - 0.704
      - extracted core
    * - q_low_mismatch: lowest Q, 30 seeds, every code
      - 0.6363 or more
-     - 0.630 (missed)
+     - 0.697
      -
      -
      -
@@ -153,7 +156,7 @@ signoff/pending.
      - extracted core
    * - q_high_mismatch: highest Q, 30 seeds, every code
      - 0.7777 or less
-     - 0.776
+     - 0.764
      -
      -
      -
@@ -161,31 +164,31 @@ signoff/pending.
      - extracted core
    * - thd: 400 mVpp at 2 MHz (dB)
      - -38 or less
-     - -45.6
-     - -40.1
-     - -41.7
-     - -39.5
-     - -49.1
+     - -45.5
+     - -38.6
+     - -41.0
+     - -39.4
+     - -47.7
      - extracted core
    * - thd_stretch (stretch, dB)
      - -46 or less
-     - -45.6
-     - -40.1
-     - -41.7
-     - -39.5
-     - -49.1
+     - -45.5 (missed)
+     - -38.6 (missed)
+     - -41.0 (missed)
+     - -39.4 (missed)
+     - -47.7
      - extracted core
    * - noise: 10 kHz to 20 MHz at OUT (uVrms)
      - 300 or less
-     - 239
-     - 256
-     - 198
-     - 209
-     - 256
+     - 222
+     - 237
+     - 183
+     - 195
+     - 238
      - extracted core, .noise
    * - idd: supply current (mA)
      - 4 or less
-     - 3.08
+     - 3.46
      -
      -
      -
@@ -196,36 +199,36 @@ signoff/pending.
      - 93.7
      - 95.0
      - 103.4
-     - 93.4
+     - 93.3
      - 95.1
      - extracted core
    * - vs_loop_pm: G1 to G3, codes 0, 15, 31, best (deg)
      - 45 or more
-     - 48.8
-     - 48.7
-     - 50.8
-     - 47.9
-     - 47.8
+     - 53.2
+     - 54.3
+     - 57.4
+     - 52.4
+     - 54.2
      - extracted core
    * - main_tt, main: gain at 1 MHz less gain at 30 MHz (dB)
      - 18 to 20.5 at tt, 17 to 21.5
-     - 19.26
-     - 18.65
-     - 18.65
-     - 19.36
-     - 18.51
+     - 19.10
+     - 18.42
+     - 18.77
+     - 19.28
+     - 18.46
      - extracted core
    * - model_fo: model fo against transistors (%)
      - 3 or less
-     - 0.23
-     - 0.33
-     - 0.26
-     - 0.31
-     - 0.37
+     - 0.22
+     - 0.15
+     - 0.08
+     - 0.25
+     - 0.28
      - model and extracted core
    * - span_stretch_low (stretch): fo at code 0 (MHz)
      - 7 or less at tt
-     - 4.38
+     - 4.49
      -
      -
      -
@@ -233,7 +236,7 @@ signoff/pending.
      - extracted core
    * - span_stretch_high (stretch): fo at code 31 (MHz)
      - 14 or more at tt
-     - 18.59
+     - 18.80
      -
      -
      -
@@ -241,65 +244,83 @@ signoff/pending.
      - extracted core
    * - core_q: the core's Q, B against INS (kolgmc_core)
      - 0.6363 to 0.7777
+     - 0.713
+     - 0.699
+     - 0.705
+     - 0.732
      - 0.701
-     - 0.685
-     - 0.691
-     - 0.724
-     - 0.687
      - extracted layout
    * - project: model_q, the model's Q
      - 0.6363 to 0.7777
-     - 0.691
-     - 0.677
-     - 0.683
-     - 0.711
-     - 0.678
+     - 0.705
+     - 0.695
+     - 0.700
+     - 0.720
+     - 0.694
      - model
    * - project: fo_trimmed_mismatch_ends, 5 seeds (MHz)
      - 9.7 to 10.3
      -
-     - 9.90 to 10.11
+     - 9.77 to 10.13
      -
-     - 9.79 to 10.14
+     - 9.76 to 10.21
+     -
+     - extracted core
+   * - project: q_low_mismatch_ends, 30 seeds, every code
+     - 0.6363 or more
+     -
+     - 0.683
+     -
+     - 0.696
+     -
+     - extracted core
+   * - project: q_high_mismatch_ends, 30 seeds, every code
+     - 0.7777 or less
+     -
+     - 0.752
+     -
+     - 0.774
      -
      - extracted core
    * - project: buffer_flatness to 20 MHz (dB)
      - 0.1 or less
-     - 0.075
-     - 0.117 (missed)
-     - 0.069
-     - 0.137 (missed)
-     - 0.124 (missed)
+     - 0.095
+     - 0.105 (missed)
+     - 0.093
+     - 0.179 (missed)
+     - 0.114 (missed)
      - extracted core
    * - project: trim_step_max (%)
      - 5.5 or less
-     - 5.05
-     - 5.19
-     - 5.45
-     - 4.86
-     - 5.45
+     - 4.93
+     - 5.07
+     - 5.25
+     - 4.82
+     - 5.23
      - extracted core
    * - project: trim_step_min (%)
      - 0.5 or more
-     - 3.24
-     - 3.95
-     - 3.14
-     - 2.39
-     - 4.58
+     - 3.92
+     - 4.31
+     - 3.77
+     - 2.75
+     - 4.45
      - extracted core
 
-The mismatch rows run 30 fixed seeds at tt and 5 each at ss_hot and ff_cold. Over the 30 seeds the lowest Q
-is 0.630 at code 0 (one seed under 0.6363) and the highest 0.776; Q's sigma over the seeds is 0.030 at code 0
-and 0.013 at the best code, and fo at the best code ran 9.78 to 10.23 MHz. The core is 678 by 234 um
-(158,789 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match (extracted
-layout). The supply current is the whole filter's at tt and its best code, from a transient; the bias
-current IBIAS is not counted.
+The mismatch rows run 30 fixed seeds at tt, and 30 each at ss_hot and ff_cold, of which the fo row over
+mismatch judges the first five. Over every code and seed Q runs 0.697 to 0.764 at tt, 0.683 to 0.752 at ss_hot
+and 0.696 to 0.774 at ff_cold; the sigma of the highest Q over the seeds is 0.013 to 0.015. fo at the best code
+runs 9.76 to 10.23 MHz, except seed 30 at ff_cold, whose whole map moves 13 % up and whose best code gives
+10.43 MHz (signoff/pending, fo_spare_mismatch). The core is 712 by 229 um (162,780 um2), with zero DRC errors
+in Magic's rules and the kit's KLayout deck and an LVS match (extracted layout). The supply current is the
+whole filter's at tt and its best code, from a transient; the bias current IBIAS is not counted.
 
 Trim over 100 mismatch seeds
 ----------------------------
 
 The trim bench at tt with 100 fixed seeds (``make mismatch100``, extracted core; every seed is listed in the
-Records note). Seeds 1 to 30 are the sign-off run's 30.
+Records note), on the core before its redraw (commit 0822a5d); it has not been run on the redrawn core, whose
+30 seeds at tt run 0.697 to 0.764.
 
 .. list-table::
    :header-rows: 1
@@ -325,8 +346,8 @@ Records note). Seeds 1 to 30 are the sign-off run's 30.
      - 0.786 (seed 32)
      - 1 of 100
 
-Two seeds of the hundred miss Q's limits, one on each side, both at the lowest codes, where the quads run at
-their lowest overdrive (signoff/pending, q_low_mismatch).
+On that core two seeds of the hundred missed Q's limits, one on each side, both at the lowest codes, where the
+quads run at their lowest overdrive; the redraw's larger G1 devices and centred Q are what closed that row.
 
 The behavioural model beside the transistors
 --------------------------------------------
@@ -340,86 +361,21 @@ figures are the same bench's runs of the whole filter at the same code (extracte
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - fs_hot
-   * - best code
-     - 17
-     - 30
-     - 17
-     - 2
-     - 30
-   * - fo, model / transistors (MHz)
-     - 9.82 / 9.85
-     - 9.99 / 10.02
-     - 10.04 / 10.06
-     - 10.15 / 10.11
-     - 10.11 / 10.14
-   * - Q, model / transistors
-     - 0.691 / 0.703
-     - 0.677 / 0.685
-     - 0.683 / 0.693
-     - 0.711 / 0.726
-     - 0.678 / 0.687
-   * - gain at 100 kHz, model / transistors (dB)
-     - 2.68 / 2.68
-     - 2.44 / 2.44
-     - 2.58 / 2.58
-     - 2.73 / 2.73
-     - 2.61 / 2.61
-   * - noise, model / transistors (uVrms)
-     - 242.6 / 239.4
-     - 260.9 / 256.3
-     - 202.4 / 198.0
-     - 211.5 / 209.8
-     - 261.6 / 256.9
-   * - THD, model / transistors (dB)
-     - -48.0 / -45.6
-     - -41.1 / -40.1
-     - -43.1 / -41.7
-     - -42.2 / -39.5
-     - -54.3 / -49.1
-   * - HD2, model / transistors (dB)
-     - -48.1 / -45.7
-     - -41.3 / -40.4
-     - -43.1 / -41.7
-     - -42.2 / -39.8
-     - -54.4 / -49.5
-   * - HD3, model / transistors (dB)
-     - -67.3 / -64.7
-     - -55.4 / -51.0
-     - -64.9 / -60.7
-     - -62.5 / -53.1
-     - -73.0 / -60.2
-   * - G1, G2, G3 (uS)
-     - 181.6, 129.7, 129.8
-     - 209.8, 149.8, 150.2
-     - 205.9, 147.0, 147.3
-     - 164.5, 117.5, 117.4
-     - 210.3, 150.2, 150.2
-   * - C on A, C on B, all of it (fF)
-     - 1860, 2441
-     - 2069, 2699
-     - 2031, 2685
-     - 1702, 2213
-     - 2030, 2692
-
-G2 and G3 lag by 3.4 to 5.2 degrees at 10 MHz; G1, measured from INS into the held node A, by under 0.4
-degrees. Each transconductor's input noise is 17 to 25 nV/rtHz thermal with a
-flicker corner of 170 to 360 kHz. At tt the model's noise sources at OUT are G2 129, G1 100, G3 84, the
-tuning chain (DAC, vcbuf, itune) 104, the input chain 90, the output buffer 70 and the VCM chain 37 uVrms.
-The model's THD is 1.1 to 5.2 dB better than the transistors': it carries each harmonic to first order and
-has no dynamic third-order term (design notes, The model's THD from DC sweeps alone). THD at 2 MHz comes
-mostly from the V_S loop's lag behind the quad's common mode in G3, which takes B's whole swing
-single-ended (the model's dynamic HD2 of G3 is -46.0 dB of its current at tt and -39.5 dB at ff_cold).
+G2 and G3 lag by 2.5 to 4.7 degrees at 10 MHz; G1, measured from INS into the held node A, by under 0.4
+degrees. Each transconductor's input noise is 13 to 20 nV/rtHz thermal with a flicker corner of 180 to
+390 kHz. At tt the model's noise sources at OUT are G2 120, G1 87, G3 70, the tuning chain (DAC, vcbuf, itune)
+95, the input chain 102, the output buffer 70 and the VCM chain 48 uVrms. The model's Q lies 0.1 to 1.5 %
+below the transistors', its noise 4.0 to 5.7 % above, and its THD 2.6 to 7.1 dB better: it carries each
+harmonic to first order and has no dynamic third-order term (design notes, The model's THD from DC sweeps
+alone). THD at 2 MHz comes mostly from the V_S loop's lag behind the quad's common mode in G3, which takes B's
+whole swing single-ended (the model's dynamic HD2 of G3 is -46.5 dB of its current at tt and -40.2 dB at
+ff_cold).
 
 THD against amplitude and frequency
 -----------------------------------
 
-From the model at each corner's best code, with six transistor points a corner (make records, Records note).
+From the model at each corner's best code, with six transistor points a corner (make records, Records note,
+on the core before its redraw).
 At 400 mVpp and 2 MHz, the row's condition, every corner meets -38 dB; at 800 mVpp no corner does (-27.1 to
 -37.4 dB on transistors), and at 5 MHz and 400 mVpp tt, ss_cold and ff_cold miss it (-36.3, -34.8 and -29.3
 dB). No row of the specification judges these points.
@@ -429,7 +385,8 @@ dB). No row of the specification judges these points.
 fo against temperature and supply
 ---------------------------------
 
-The model bench at code 17, tt's best code at 3.3 V and 27 C (``make records``, Records note; model, with the
+The model bench at code 17, tt's best code at 3.3 V and 27 C, on the core before its redraw (``make records``,
+Records note; model, with the
 whole filter's fo on transistors beside it, which agrees within 0.7 %). fo falls as the quads' mobility falls
 with temperature, and rises with VDD, because the DAC's string divides VDD.
 
@@ -482,13 +439,15 @@ opened at its feedback gates with its real load; its unity-gain frequency is 3.6
 Drawn core
 ----------
 
-The core (G1, G2, G3, C1 of five and C2 of eight 219 fF MIM units, a 60 fF trim on each node and the dummy
-loads) is drawn by layout/kolgmc_biquad.tcl from the kit's device generators. Its extracted capacitance is
-545 fF on A and 387 fF on B besides the MIM units and trims, and 760 fF in all on G2's V_S, 508 fF of it to
-VDD, mostly the quad's p-well junction. Q therefore rests partly on wiring (design review, Review of the
-drawn core, R11; signoff/pending, r11_equal_capacitors). Each V_S loop has a 220 fF Miller capacitor behind a
-5 kOhm poly resistor, and tails of 2 I11. The NLS current for fo nearest 10 MHz is 24.0, 45.2, 22.2, 11.2 and
-42.7 uA (tt, ss_hot, ss_cold, ff_cold, fs_hot).
+The core (G1 of eleven and G2, G3 of seven slices, C1 and C2 of twelve 190 fF MIM units each, a 171 fF trim
+on B and the dummy loads) is drawn by layout/kolgmc_biquad.tcl from the kit's device generators, with the
+capacitor array between the transconductors. Its extracted capacitance is 608 fF on A and 403 fF on B besides
+the MIM units and trim (127 fF of each is the units' own fringe), and 441 fF on G2's and G3's V_S and 706 fF
+on G1's, mostly the quads' p-well junctions. Q is set by the slice ratio, with the trim for node A's extra
+load (design review, Review of the drawn core, R11; signoff/pending, r11_node_wiring). Each V_S loop of G has
+a 150 fF Miller capacitor behind a 4.6 kOhm poly resistor, and G1's about 520 fF behind 1.5 kOhm, with tails
+of 2 I11 in G and 4 I11 in G1. The NLS current for fo nearest 10 MHz on the core alone is 24.7, 45.8, 21.2,
+11.7 and 44.2 uA (tt, ss_hot, ss_cold, ff_cold, fs_hot).
 
 .. image:: layout.png
 
@@ -496,7 +455,7 @@ Crossings and headroom
 ----------------------
 
 The crossing runs at sf, ff and ss outside the five corners are in the Crossing runs note (``make crossings``
-on commit 62251c4, extracted core). THD misses at sf_hot (-34.1 dB), and the V_S loop's margin (42.1 degrees)
-and the flatness (0.116 dB) at ff_cold with R and C high. The headroom bench (``make headroom``, commit
-be04255) is in the Operating points note: over 0.3 V at B, G2's output cascode is short of VDSAT at the top
-codes and at ss_hot's best code. No row judges it, so the sign-off run does not run it.
+on the tree of commit 776d7ed, extracted core). THD misses at sf_hot (-33.1 dB) and at ss with R and C low at
+-40 C (-37.5 dB), and the flatness at ff_cold with R and C high (0.150 dB); every V_S loop there keeps 52
+degrees or more. The headroom bench (``make headroom``) is in the Operating points note. No row judges it, so
+the sign-off run does not run it.

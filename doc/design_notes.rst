@@ -469,3 +469,197 @@ transistors' at the five corners (its HD2 0.9 to 4.9 dB below, its HD3 2.6 to 12
 carries each harmonic to first order only: it has no mixing of B's second harmonic with the fundamental in G3
 and no dynamic third-order term, which is where its HD3 falls short. No row judges the model's THD; the
 datasheet gives both figures.
+
+Redrawn core
+============
+
+The notes below come from redrawing the core after its review (equal capacitors, a light V_S, matched
+mirrors). Unless a note says otherwise, each figure is from ``signoff sim`` of one bench at one corner on the
+extracted core, with the sizes changed in a copy of the project; the copies are not kept.
+
+The table sets the core before the redraw (commit 0cc8175) beside the redrawn one (the sign-off run of commit 776d7ed), both extracted.
+The V_S loop's figures of both come from the vsloop bench with the double injection (V_S loop after the
+redraw, below); the earlier core's were run with that bench on a copy of commit 0cc8175, as were its 30 seeds
+at ss_hot and ff_cold. Each corner's figures are given in the order tt, ss_hot, ss_cold, ff_cold, fs_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - C1, C2 (MIM)
+     - 5 units and a 60 fF trim, 8 units and a 60 fF trim (219 fF units)
+     - 12 units, 12 units and a 171 fF trim (190 fF units)
+   * - G1, G (unit slices)
+     - 7, 5
+     - 11, 7
+   * - capacitors on A, on B (fF)
+     - 545, 387
+     - 608, 403
+   * - capacitors on V_S: G1, G2, G3 (fF)
+     - 1068, 760, 760
+     - 706, 441, 441
+   * - V_S loop's worst margin (deg)
+     - 47.6, 47.6, 47.9, 45.3, 46.6
+     - 53.2, 54.3, 57.4, 52.4, 54.2
+   * - V_S loop's unity gain at the best code, slowest transconductor (MHz)
+     - 51.4, 66.3, 56.9, 40.1, 64.3
+     - 56.8, 70.3, 57.7, 45.5, 68.4
+   * - Q over the 32 codes
+     - 0.702-0.706, 0.683-0.686, 0.691-0.695, 0.715-0.729, 0.684-0.688
+     - 0.703-0.717, 0.696-0.704, 0.692-0.710, 0.700-0.733, 0.696-0.704
+   * - core_q (the core alone)
+     - 0.701, 0.685, 0.691, 0.724, 0.687
+     - 0.713, 0.699, 0.705, 0.732, 0.701
+   * - Q over 30 seeds at tt, every code
+     - 0.630 to 0.776
+     - 0.697 to 0.764
+   * - Q over 30 seeds at ss_hot, every code
+     - 0.611 to 0.761
+     - 0.683 to 0.752
+   * - Q over 30 seeds at ff_cold, every code
+     - 0.661 to 0.791
+     - 0.696 to 0.774
+   * - THD (dB)
+     - -45.6, -40.1, -41.7, -39.5, -49.1
+     - -45.5, -38.6, -41.0, -39.4, -47.7
+   * - DC gain G1/G (dB)
+     - 2.9
+     - 3.9
+
+Equal capacitors and the slice ratio
+------------------------------------
+
+With C1 and C2 equal, Q sits well above G/G1. On the schematic core with 150 fF of wiring estimated on each
+node and eight 219 fF units on each, the 7:5 ratio gave Q = 0.771 at tt, 0.786 at ff_cold and 0.760 at
+ss_hot, against 0.714 for G/G1. Part of the excess is node A's extra load (G1's input and its share of the
+wiring), and part is each transconductor's excess phase. On the drawn core at tt with twelve units on each
+node, removing every extracted capacitor from the netlist lowered Q from 0.727 to 0.673, removing only those
+on A and B to 0.681, and only those on the mirrors' inputs D1 and D4 to 0.691; the rest, about 6 % above
+G/G1, belongs to the devices themselves.
+
+- Attempt 1: six slices for G and nine for G1 (3:2), ten units on each node. Drawn, Q was 0.753 at tt, and
+  the trim that would centre it is about a quarter of B's MIM.
+- Attempt 2, kept: seven slices for G and eleven for G1 (G1/G = 1.571), twelve units of 190 fF on each node,
+  and a 171 fF trim on B (7.5 % of its MIM). The core alone gave Q = 0.705 at tt and 0.692 (ss_hot) to
+  0.723 (ff_cold), and with the wider cascodes and the loop's final compensation (below) 0.713 at tt and
+  0.699 to 0.732; G's quad devices are 73.5 um2 each, over DR4's 60 um2.
+
+An odd number of slices cannot share two point-symmetric rows, so each quad of odd count is drawn in two rows
+of 2n + 1 columns with a dummy in the middle of each row. Devices 1 and 2 carry one unit more in the top row,
+3 and 4 one more in the bottom row, and the second row is the first turned by 180 degrees with 1 and 3 (and 2
+and 4) exchanged. The top rows were found by search so that each device's centroid lies on the middle column,
+with no two equal neighbours. The pairs that make each output (1 with 2, 3 with 4) share one centroid; the two
+pairs' centroids sit a ninth of a row pitch above and below the array's centre.
+
+The higher ratio raises the DC gain from 2.9 to 3.9 dB, so B swings 12 % more, which costs THD about 2 dB
+(THD with the higher gain, below).
+
+Wiring on A and B
+-----------------
+
+The capacitor array now sits between the transconductors, G1 and G2 drawn mirrored on its left so that their
+port trunks face it, G3 on its right. A and B are labelled on their spines, so their bus rails reach only
+their drops, and each has an empty slot beside it. The extracted core gives A 608 fF and B 403 fF of
+capacitors to other nets, against 545 and 387 fF before. Of each, 127 fF is the MIM generator's own fringe
+between each unit's top plate and the bottom-plate sheet (10.6 fF a unit), which the twelve units of each
+node share alike. Inside the cells A takes G1's joined INN and OUTP, G2's INP and G3's OUTN, where B takes
+only G2's OUTP and G3's INP. The aim of 150 fF on each, within 50 fF of each other, is not met: the
+row-and-channel wiring runs every rail across its row's full width, and the 15 um cascodes made the rows
+wider. The difference between A and B is held by the trim on B instead, and Q at the five corners spans 0.699
+to 0.732 on the core alone against 0.685 to 0.724 before (signoff/pending, r11_node_wiring).
+
+V_S's capacitance and the quad well
+-----------------------------------
+
+Each quad is now two rows in a p-well drawn tight around them, with only the middle channel inside it, the
+followers in their own wells below, and the mirrors and cascodes right above it, next to the ports. The
+extracted capacitors on V_S fell from 760 to 441 fF for G2 and G3 and from 1068 to 706 fF for G1, whose
+quad has eleven slices.
+
+PMOS mirror units at L = 2 um
+-----------------------------
+
+On the schematic core with equal capacitors (eight 219 fF units on each node, 150 fF of wiring estimated on
+each, the 7:5 ratio; 16 seeds at tt, Q at the core bench's lowest NLS current, where fo is about 3.4 MHz),
+mirror units of w = 5 um and l = 2 um at the same overdrive raised Q from 0.771 to 0.827 at tt and
+from 0.786 to 0.868 at ff_cold, so Q's spread over the corners doubled. With mismatch left only on the mirror
+units, the spread of Q at the lowest current fell from a sigma of 0.0185 to 0.0157: the same draws moved Q by
+about 0.8 times as much, not by half. The mirror units stay at w = 2.5 um and l = 1 um.
+
+Q's spread by device group
+--------------------------
+
+With mismatch left on one group at a time (every other device given a mult of 1e8, which enters only the
+kit's mismatch term), 16 seeds at tt on the same schematic core gave these sigmas of Q at the lowest
+current: V_S pairs 0.0187, PMOS mirror units 0.0185, loop mirror 0.0146, cascodes 0.0083,
+followers and their copies 0.0072, quads 0.0063, and under 0.002 for the tails, sinks and cascode bias.
+
+Larger V_S pairs and loop mirror
+--------------------------------
+
+- Attempt 1: V_S pairs at w = 28 um, l = 2.8 um and the loop mirror at w = 34 um, l = 2.8 um in G (twice the
+  area at the same density), and twice that in G1. On the schematic core with six and nine slices, the sigma
+  of Q over 16 seeds at the lowest current fell from 0.036 to 0.029, and the trim bench's 30 seeds at each of
+  tt, ss_hot and ff_cold held Q inside its limits. But the pairs' gates sit on V_S and the loop mirror on DM:
+  drawn, with 220 fF and 5 kOhm in each loop, the V_S loop's margin was 48 to 53 degrees in G and 25 to 43
+  degrees in G1, and with the loops slowed to keep margin THD at ff_cold was -35.8 to -36.5 dB.
+- Attempt 2, kept: G's pairs and loop mirror at their earlier sizes (w = 20 um and 24 um, l = 2 um), G1's at
+  twice the width and current, with G1's followers, copies and tails. With the lighter V_S, G's margin rose to
+  59 to 64 degrees at the same Miller capacitor, which left room to make the loop faster.
+
+V_S loop after the redraw
+-------------------------
+
+The vsloop bench now keeps the opened gates on V_S: a voltage source in series with the feedback pair's gates
+and a current source into them give two return ratios, and the loop gain is (Tv Ti - 1)/(Tv + Ti + 2)
+(Middlebrook's double injection). On the earlier core at tt this read 47.6 degrees where the voltage
+injection alone read 48.8.
+
+G1's margin fell at code 31 at the cold corners, where its loop crosses unity above 200 MHz and its zero
+resistor lifts the gain there: with 820 fF it was 27 degrees at ff_cold with 5 kOhm, 40 with 2.5 kOhm and 46
+with about 1.9 kOhm. Over the variants below (Miller capacitor side and zero length for G, then for G1, the
+cascode bias's triode width, the cascode width), the worst margin and THD went as follows:
+
+- G 220 fF and 5 kOhm, G1 440 fF and 2.5 kOhm: G 59 to 64 degrees, G1 47 to 58; THD -36.5 dB at ff_cold,
+  -37.9 at ss_hot.
+- G 150 fF, G1 300 fF: G 53 to 58, G1 45 to 50; THD -37.2 and -38.0 dB.
+- G 110 fF, G1 220 fF: G 49 to 53, G1 40 to 44; THD -37.6 and -38.1 dB.
+- With the 15 um cascodes of the next note, G 150 fF with about 4.6 kOhm, G1 about 520 fF with about
+  1.5 kOhm (l = 0.6 um; at l = 0.5 um Magic's rules flag the generator's resistor): G 52.4 to 57.4 degrees,
+  G1 over 56, the slowest loop at the best code crossing unity at 45.5 (ff_cold) to 70.3 MHz (ss_hot).
+
+THD with the higher gain
+------------------------
+
+All of the second harmonic arises at B (INS -68 dB, OUT and B within 0.1 dB of each other). At ss_hot, with
+5 um cascodes, the headroom bench found G2's output cascode 0.25 V short of saturation over B's +-0.3 V; at
+ff_cold the mirror's own VSD is short. The triode device of the cascode bias (xm27) trades the two: at w = 0.75, 0.84 and 0.95 um
+THD was -38.4, -37.6 and -36.7 dB at ff_cold and -37.4, -38.1 and -38.9 dB at ss_hot (110 fF Miller
+capacitor). A wider cascode (w = 15 um per slice, units of 7.5 um) needs less Vdsat, which gives B room at
+ss_hot without starving the mirror at ff_cold: with xm27 at 0.95 um, -38.7 dB at ff_cold and -40.4 dB at
+ss_hot. The design keeps the 15 um cascodes, xm27 at 0.9 um and the compensation above. With the code map
+probed again on this core (Code map after the redraw, below), THD is -45.5, -38.6, -41.0, -39.4 and -47.7 dB at
+tt, ss_hot, ss_cold, ff_cold and fs_hot. The margin at ss_hot is 0.6 dB; the input's DC range and the sf skew
+(design review R14 and R15) take the rest of it.
+
+Code map after the redraw
+-------------------------
+
+The redrawn core moved fo at a fixed code by a few percent, so the map was probed again (``make probe``) and
+the taps placed on the new curves by spice/gen_dac.py with the same spare rules. The largest step is 5.25 %
+(ss_cold), and code 0 at ff_cold is 9.23 MHz and code 31 at ss_hot 10.68 MHz. Over the 30 seeds of
+q_high_mismatch_ends at ff_cold, seed 30 moves its whole map up by 13 % (code 0 at 10.43 MHz), so its best
+code lies above the window. The fo row over mismatch judges five seeds at each end corner and holds (9.76
+to 10.21 MHz), but the map's spare at the fast end does not cover that seed (signoff/pending,
+fo_spare_mismatch).
+
+Crossing runs after the redraw
+------------------------------
+
+``make crossings`` on the redrawn core (Crossing runs note): every V_S loop holds 52 degrees or more, and
+ff_cold with R and C high, which missed at 42.1 degrees before, now has 55.4. THD misses at sf_hot (-33.1 dB)
+and at ss with R and C low at -40 C (-37.5 dB), where the best code (9) runs the quads at low overdrive and
+B's swing is the redraw's 12 % larger one. Flatness at ff_cold with R and C high is 0.150 dB. These stay on
+the pending list (corner_crossings) for the common-mode rework of the design review's R14 and R15.

@@ -40,9 +40,10 @@ column names what covers each case in this revision.
      - Small matched devices and sinks near weak inversion give 8 to 10 % of Q at 3 sigma.
      - Can block q_low_mismatch and q_high_mismatch
      - One M11 for all three transconductors, follower sinks in strong inversion, matched NMOS of 60 um2
-       or more.
-     - q_low_mismatch and q_high_mismatch (30 seeds at tt); the 100-seed trim run at tt (make mismatch100),
-       summarised in the datasheet and listed seed by seed in the Records note
+       or more (G's quad devices are 73.5 um2, G1's 115.5 um2).
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt), q_low_mismatch_ends and q_high_mismatch_ends
+       (30 seeds each at ss_hot and ff_cold); the 100-seed trim run at tt (make mismatch100) of the core
+       before its redraw, in the Records note
    * - DR5
      - Quad devices of L = 1 um alone give about 300 uVrms of flicker noise at OUT.
      - Blocks noise
@@ -59,9 +60,8 @@ column names what covers each case in this revision.
      - A V_S loop of 60 MHz unity gain adds about -38 dB of HD2 in G3 at ff_cold.
      - Degrades thd
      - V_S loop unity-gain frequency of 100 MHz or more at the best code.
-     - vs_loop_pm; vsloop prints ugf_best_mhz, 40 to 65 MHz on the extracted core with tails at 2 I11 and a
-       5 kOhm zero resistor beside the 220 fF Miller capacitor, so the 100 MHz fix is open (dr7_vs_ugf);
-       thd at ff_cold is met on the extracted core (-39.5 dB, signoff run of this revision)
+     - vs_loop_pm; vsloop prints ugf_best_mhz, 46 to 70 MHz on the redrawn core, so the 100 MHz fix is open
+       (dr7_vs_ugf); thd at ff_cold is met on the extracted core (-39.4 dB)
    * - R1
      - The V_S loop was judged only at the best code, but its second pole follows the code, so a loop that
        passes there can have about 26 degrees at code 0.
@@ -104,10 +104,10 @@ column names what covers each case in this revision.
    * - R6
      - The V_S amplifier's offset set a 3 % sigma of Q at code 0.
      - Blocks q_high_mismatch
-     - V_S pairs of 20/2 and an NMOS mirror of 12/2 (24/2 since the tails doubled), vsloop re-run at every
-       corner; C1 as five units and a trim centres Q on the extracted core. Q's sigma at code 0 is still
-       0.030, and q_low_mismatch misses at one of 30 seeds (design notes), open.
-     - q_low_mismatch and q_high_mismatch (30 seeds at tt); q_low_mismatch is on the pending list
+     - V_S pairs of 20/2 and an NMOS mirror of 24/2 in G, twice both in G1 (R13), vsloop re-run at every
+       corner; Q centred by the slice ratio and a trim on B.
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt, 0.697 to 0.764), q_low_mismatch_ends and
+       q_high_mismatch_ends (30 seeds each at ss_hot and ff_cold)
    * - R7
      - The isolated wells carried no junction capacitance, which would first appear at extraction.
      - Degrades vs_loop_pm and thd
@@ -149,25 +149,31 @@ column names what covers each case in this revision.
        545 fF of wiring on A and 387 fF on B, so the core gives Q = 0.641 on its schematic and 0.701
        extracted, 0.683 (ss_hot) to 0.729 (ff_cold).
      - Departs from the specified technique
-     - Equal MIM units on A and B, a floorplan with short A and B lines, Q set by the slice ratio. Not drawn
-       yet: open (signoff/pending, r11_equal_capacitors).
-     - core_q and the Q rows on the extracted core (met); the model bench takes A's and B's capacitance from
-       the extracted core and prints them (c_a_ff, c_b_ff)
+     - C1 and C2 are twelve equal MIM units each, Q is set by the slice ratio (G1 eleven slices, G seven),
+       and a 171 fF trim on B (7.5 % of its MIM) holds node A's extra load. The array sits between the
+       transconductors. A still carries 608 fF of capacitors and B 403 fF (127 fF of each is the MIM
+       units' own fringe), against the aim of 150 fF on each (signoff/pending, r11_node_wiring).
+     - core_q (0.699 to 0.732 over the five corners) and the Q rows on the extracted core; the core bench prints
+       a_wire_ff and b_wire_ff beside Q
    * - R12
      - The V_S loop's margin is 47.8 to 50.8 degrees at the locked corners and 42.1 at the ff_cold crossing
        with R and C high; V_S carries 0.76 to 1.07 pF, mostly the quad's p-well, and the vsloop bench moves
        the opened gates' load off V_S.
      - Blocks vs_loop_pm over the specification's ranges
-     - A tight quad well, the Miller capacitor and zero re-tuned, the opened gates' load kept on V_S. Not
-       drawn yet: open (signoff/pending, corner_crossings and dr7_vs_ugf).
-     - vs_loop_pm at every locked corner (met); the crossing runs (make crossings), whose ff_cold miss is
-       pending
+     - Each quad in two rows in a tight p-well, V_S down to 441 fF (G2, G3) and 706 fF (G1); the Miller
+       capacitors and zeros re-tuned; the vsloop bench keeps the gates on V_S (a voltage and a current
+       injection in series, Middlebrook's double injection) and prints vs_cap_g1_ff to vs_cap_g3_ff. The
+       unity-gain frequency at the best code is 46 to 70 MHz, below DR7's 100 MHz (signoff/pending,
+       dr7_vs_ugf).
+     - vs_loop_pm at every locked corner (52.4 to 57.4 degrees); the crossing runs (make crossings)
    * - R13
      - Q over mismatch: 0.630 at one of 30 seeds at tt (code 0), and 0.658 at one of five seeds at ss_hot.
      - Blocks q_low_mismatch
-     - Larger mirror units and V_S pairs, G1's matched devices at twice the area. Not drawn yet: open
-       (signoff/pending, q_low_mismatch).
-     - q_low_mismatch and q_high_mismatch (30 seeds at tt); the 100-seed trim run at tt (Records note)
+     - G1's followers, copies, tails, pairs and loop mirror at twice the width and current of G's; Q centred
+       by the ratio and the trim. Larger V_S pairs and loop mirror in G, and mirror units at L = 2 um, were
+       tried and not kept (design notes, Redrawn core).
+     - q_low_mismatch and q_high_mismatch (30 seeds at tt: 0.697 to 0.764), and the project rows q_low_mismatch_ends
+       and q_high_mismatch_ends (30 seeds each at ss_hot: 0.683 to 0.752, and ff_cold: 0.696 to 0.774)
    * - R14
      - THD holds only with IN at the filter's own VDD/2: 50 mV above, ss_hot gives -37.45 dB; 50 mV below,
        ff_cold gives -37.3 dB.
@@ -200,6 +206,7 @@ column names what covers each case in this revision.
        load on B's route to the output buffer; the main bench's code pins at full VDD during the supply
        ramp; this table's R10 row; the VCM chain's full current.
      - Minor
-     - The R10 row now names what ``.ci/run`` calls. The others are open with the core's redraw
-       (signoff/pending, drawn_core_notes).
+     - The R10 row names what ``.ci/run`` calls; xm19's comment is mended, G's quad devices are 73.5 um2
+       (seven slices) and the dummy loads sit at 0.64 VDD, near the common mode. The notes outside the core
+       are open (signoff/pending, drawn_core_notes).
      - the core's netlist and layout script; the main bench

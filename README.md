@@ -7,10 +7,11 @@ trim code, and drives the ADC's sampling network (500 Ohm in series with 1 pF) t
 
 The filter is a biquad of three balanced-output transconductors (BOTAs) and two grounded MIM capacitors. Each
 BOTA linearises a saturated NMOS quad by driving its common source with a generated V_S that tracks the input
-sum, so that its transconductance is G = 2 K1 (VC - VT). All three share one tuning voltage VC. G1 is seven
-unit slices against G's five, and C1 is five MIM units and a trim against C2's eight and a trim, so Q is set by device and unit
-ratios and does not move with the code. The core (G1, G2, G3, C1, C2) is drawn, and every filter bench
-simulates its extracted netlist.
+sum, so that its transconductance is G = 2 K1 (VC - VT). All three share one tuning voltage VC. C1 and C2 are
+twelve equal MIM units each, and Q is set by the slice ratio: G1 is eleven unit slices against G's seven, which
+centres Q at 0.707 against the transconductors' excess phase, with a 171 fF trim on B (7.5 % of its MIM) for
+the extra load that node A carries. Q does not move with the code. The core (G1, G2, G3, C1, C2) is drawn,
+with the capacitor array between the transconductors, and every filter bench simulates its extracted netlist.
 
 ```
  T[4:0] --> dac --VCRAW--> vcbuf --VC--> itune --NLS--> follower sinks of G1, G2, G3
@@ -26,58 +27,55 @@ simulates its extracted netlist.
 ## Results
 
 Each cell gives two figures. The first is from `signoff run signoff/kolgmc.toml` and `signoff run
-signoff/kolgmc_core.toml` as `.ci/run` made them on a clean clone of commit 41c157c: the whole filter
-simulated with the core (G1, G2, G3, C1, C2) drawn and extracted by Magic, wiring and well junctions
-included, and every other block as schematic with its junction and wire-load estimates. The runs of commits
-62251c4, 2956d90 and 90c9127 gave the same figures to the digits printed here. The second, in brackets, is from `.ci/run` on commit a072f40, with the core
-as schematic, junction estimates and the drawn core's wiring on A and B as wire loads, six units of C1, a
-150 fF Miller capacitor and single tails in each V_S loop, and an earlier code map. The extracted core of
-commit ab23e99, between the two, is in the design notes (Q over mismatch and THD at ff_cold on the extracted
-core). The two model rows have one figure, from the model bench of the run of 41c157c; the 100-seed row is
-the record of `make mismatch100` (doc/records.rst).
+signoff/kolgmc_core.toml` on the tree of commit 776d7ed: the whole filter simulated with the redrawn core (G1,
+G2, G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, and every other block as
+schematic with its junction and wire-load estimates. The second, in brackets, is the core before its redraw,
+from `.ci/run` on a clean clone of commit 41c157c; the before figures of the V_S loop and of the 30 seeds at
+ss_hot and ff_cold come from the same benches run on a copy of commit 0cc8175 (design notes, Redrawn core).
+The two model rows come from the model bench of the same sign-off run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| fo at the best code (MHz) | 9.7 to 10.3 | 9.85 (10.08) | 10.02 (10.13) | 10.06 (10.20) | 10.11 (9.96) | 10.14 (10.16) | met |
-| fo at code 0 (MHz) | 9.7 or less | 4.38 (4.43) | 2.36 (2.46) | 4.12 (4.39) | 9.20 (9.04) | 2.21 (2.32) | met |
-| fo at code 31 (MHz) | 10.3 or more | 18.59 (19.17) | 10.42 (10.96) | 19.29 (20.64) | 35.64 (36.35) | 10.69 (11.28) | met |
-| lowest Q over 32 codes | 0.6363 or more | 0.702 (0.703) | 0.683 (0.692) | 0.691 (0.692) | 0.715 (0.712) | 0.684 (0.703) | met |
-| highest Q over 32 codes | 0.7777 or less | 0.706 (0.720) | 0.686 (0.707) | 0.695 (0.712) | 0.729 (0.734) | 0.688 (0.706) | met |
-| Q over 30 mismatch seeds, tt | 0.6363 to 0.7777 | 0.630 to 0.776 (0.674 to 0.775) | | | | | low side missed by one seed, pending |
-| Q over 100 mismatch seeds, tt (make mismatch100, record) | 0.6363 to 0.7777 | 0.630 to 0.786 | | | | | one seed out on each side, pending |
-| fo at the best code, 5 seeds each at ff_cold and ss_hot (MHz) | 9.7 to 10.3 | | 9.90 to 10.11 | | 9.79 to 10.14 | | met |
-| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -45.6 (-46.6) | -40.1 (-40.8) | -41.7 (-41.0) | -39.5 (-39.8) | -49.1 (-50.8) | met |
-| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 239 (227) | 256 (243) | 198 (188) | 209 (201) | 256 (244) | met |
-| supply current at 3.3 V (mA) | 4 or less | 3.08 (3.02) | | | | | met |
-| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.0 (94.9) | 103.4 (103.3) | 93.4 (93.3) | 95.1 (95.0) | met |
-| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 48.8 (51.4) | 48.7 (51.4) | 50.8 (53.5) | 47.9 (51.4) | 47.8 (51.8) | met |
-| V_S loop unity gain at the best code (MHz) | 100 or more (design review, DR7) | 50.9 | 65.5 | 56.3 | 39.8 | 63.5 | below target, pending |
-| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.26 (19.21) | 18.65 (18.83) | 18.65 (18.79) | 19.36 (19.86) | 18.51 (18.88) | met |
-| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.701 (0.732) | 0.685 (0.716) | 0.691 (0.723) | 0.724 (0.758) | 0.687 (0.717) | met |
-| model fo against transistors (%) | 3 or less | 0.23 | 0.33 | 0.26 | 0.31 | 0.37 | met (model) |
-| project: model's Q | 0.6363 to 0.7777 | 0.691 | 0.677 | 0.683 | 0.711 | 0.678 | met (model) |
-| project: largest code step (%) | 5.5 or less | 5.05 (5.11) | 5.19 (5.24) | 5.45 (5.49) | 4.86 (4.96) | 5.45 (5.47) | met |
-| project: smallest code step (%) | 0.5 or more | 3.24 (3.28) | 3.95 (3.71) | 3.14 (3.14) | 2.39 (2.72) | 4.58 (4.56) | met |
-| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.075 (0.064) | 0.117 (0.118) | 0.069 (0.061) | 0.137 (0.111) | 0.124 (0.122) | missed, pending |
-| stretch: THD (dB) | -46 or less | -45.6 (-46.6) | -40.1 (-40.8) | -41.7 (-41.0) | -39.5 (-39.8) | -49.1 (-50.8) | missed at four corners |
-| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.38 to 18.59 (4.43 to 19.17) | | | | | met |
+| fo at the best code (MHz) | 9.7 to 10.3 | 9.96 (9.85) | 10.22 (10.02) | 10.04 (10.06) | 10.14 (10.11) | 10.21 (10.14) | met |
+| fo at code 0 (MHz) | 9.7 or less | 4.49 (4.38) | 2.48 (2.36) | 4.46 (4.12) | 9.23 (9.20) | 2.34 (2.21) | met |
+| fo at code 31 (MHz) | 10.3 or more | 18.80 (18.59) | 10.68 (10.42) | 20.13 (19.29) | 35.67 (35.64) | 10.73 (10.69) | met |
+| lowest Q over 32 codes | 0.6363 or more | 0.703 (0.702) | 0.696 (0.683) | 0.692 (0.691) | 0.700 (0.715) | 0.696 (0.684) | met |
+| highest Q over 32 codes | 0.7777 or less | 0.717 (0.706) | 0.704 (0.686) | 0.710 (0.695) | 0.733 (0.729) | 0.704 (0.688) | met |
+| Q over 30 mismatch seeds, every code | 0.6363 to 0.7777 | 0.697 to 0.764 (0.630 to 0.776) | 0.683 to 0.752 (0.611 to 0.761) | | 0.696 to 0.774 (0.661 to 0.791) | | met |
+| fo at the best code, 5 seeds each at ss_hot and ff_cold (MHz) | 9.7 to 10.3 | | 9.77 to 10.13 (9.90 to 10.11) | | 9.76 to 10.21 (9.79 to 10.14) | | met |
+| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -45.5 (-45.6) | -38.6 (-40.1) | -41.0 (-41.7) | -39.4 (-39.5) | -47.7 (-49.1) | met |
+| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 222 (239) | 237 (256) | 183 (198) | 195 (209) | 238 (256) | met |
+| supply current at 3.3 V (mA) | 4 or less | 3.46 (3.08) | | | | | met |
+| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.0 (95.0) | 103.4 (103.4) | 93.3 (93.4) | 95.1 (95.1) | met |
+| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 53.2 (47.6) | 54.3 (47.6) | 57.4 (47.9) | 52.4 (45.3) | 54.2 (46.6) | met |
+| V_S loop unity gain at the best code, slowest transconductor (MHz) | 100 or more (design review, DR7) | 56.8 (51.4) | 70.3 (66.3) | 57.7 (56.9) | 45.5 (40.1) | 68.4 (64.3) | below target, pending |
+| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.10 (19.26) | 18.42 (18.65) | 18.77 (18.65) | 19.28 (19.36) | 18.46 (18.51) | met |
+| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.713 (0.701) | 0.699 (0.685) | 0.705 (0.691) | 0.732 (0.724) | 0.701 (0.687) | met |
+| model fo against transistors (%) | 3 or less | 0.22 | 0.15 | 0.08 | 0.25 | 0.28 | met (model) |
+| project: model's Q | 0.6363 to 0.7777 | 0.705 | 0.695 | 0.700 | 0.720 | 0.694 | met (model) |
+| project: largest code step (%) | 5.5 or less | 4.93 (5.05) | 5.07 (5.19) | 5.25 (5.45) | 4.82 (4.86) | 5.23 (5.45) | met |
+| project: smallest code step (%) | 0.5 or more | 3.92 (3.24) | 4.31 (3.95) | 3.77 (3.14) | 2.75 (2.39) | 4.45 (4.58) | met |
+| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.095 (0.075) | 0.105 (0.117) | 0.093 (0.069) | 0.179 (0.137) | 0.114 (0.124) | missed, pending |
+| stretch: THD (dB) | -46 or less | -45.5 | -38.6 | -41.0 | -39.4 | -47.7 | missed at four corners |
+| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.49 to 18.80 | | | | | met |
 
-C1 is now five units and a 60 fF trim, so Q sits near the window's centre, but Q's spread over the seeds at
-code 0 (sigma 0.030) still crosses the low edge at one seed of 30 (design notes, Q over mismatch on the
-extracted core). The V_S pairs' tails at 2 I11 and a 5 kOhm zero resistor beside each Miller capacitor made
-the loop faster, which brought THD at ff_cold from -36.8 to -39.5 dB (design notes, THD at ff_cold on the
-extracted core). The drawn core is 678 by 234 um (158,789 um2), with zero DRC errors in Magic's rules and the
-kit's KLayout deck and an LVS match. The three planted faults are caught: a vcbuf Miller capacitor drawn as one
-unit (vcbuf_pm), G1 typed out and drawn with five slices in place of seven (the model's Q, model_q), and an
-unconnected row of capacitor units in the layout script (LVS).
+C1 and C2 are now twelve equal MIM units each, and Q is set by the 11:7 slice ratio with a 171 fF trim on B.
+The ratio that centres Q against the transconductors' excess phase raises the DC gain from 2.9 to 3.9 dB, so
+B swings 12 % more; wider output cascodes keep THD inside its row, with 0.6 dB to spare at ss_hot (design
+notes, Redrawn core). Each quad sits in a p-well drawn tight around its two rows, which took V_S from 760 to
+441 fF (G2, G3) and from 1068 to 706 fF (G1). G1's followers, copies, tails, pairs and loop mirror run at
+twice G's size, and all three mismatch runs of 30 seeds (tt, ss_hot, ff_cold) hold Q inside its limits. The
+drawn core is 712 by 229 um (162,780 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and
+an LVS match. The three planted faults are caught: a vcbuf Miller capacitor drawn as one unit (vcbuf_pm), G1
+typed out and drawn with seven slices in place of eleven (the model's Q, model_q), and an unconnected row of
+capacitor units in the layout script (LVS).
 
 The behavioural model (kolgmc/model.py) writes the biquad's node equations with G1, G2, G3, each node's
 conductance and capacitance and each transconductor's excess phase, all from the model bench's block
 simulations of the extracted core and of the blocks around it at the same corner and code. The two model rows
-above come from the model bench in the same sign-off run. Beside the transistors at the five corners its Q
-lies 1.1 to 2.1 % low, its output noise 0.8 to 2.2 % high, and its THD 1.1 to 5.2 dB better (design notes,
-The model's THD from DC sweeps alone). The longer records (THD against amplitude and frequency, fo and Q over
-temperature and supply at a fixed code, 100 mismatch seeds) are in doc/records.rst.
+above come from the model bench in the same sign-off run. The longer records (THD against amplitude and
+frequency, fo and Q over temperature and supply at a fixed code, 100 mismatch seeds) in doc/records.rst were
+made on the core before its redraw (commit 0822a5d) and have not been run on the redrawn core.
 
 ![layout](doc/layout.png)
 
