@@ -14,7 +14,8 @@ schematics with junction areas and estimated wire loads; **extracted layout** is
 the behavioural model (kolgmc/model.py) with its parameters from the model bench's block simulations at the
 same corner. Unless a line says otherwise, the figures come from the sign-off run, ``signoff run
 signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml``, on the tree of commit 776d7ed, with the
-core as redrawn after its review (design notes, Redrawn core).
+core as redrawn after its review (design notes, Redrawn core); ``.ci/run`` on a clean clone of commit 894e71b
+wrote the same values (Run times note).
 The records outside CI (``make records``, ``make mismatch100``) are in the Records note; they were made on the
 core before its redraw (commit 0822a5d) and have not been run on the redrawn core.
 

@@ -207,6 +207,6 @@ column names what covers each case in this revision.
        ramp; this table's R10 row; the VCM chain's full current.
      - Minor
      - The R10 row names what ``.ci/run`` calls; xm19's comment is mended, G's quad devices are 73.5 um2
-       (seven slices) and the dummy loads sit at 0.64 VDD, near the common mode. The notes outside the core
+       (seven slices) and the dummy loads sit at 0.64 VDD, near the common mode (2.10 V against 2.18 V at tt). The notes outside the core
        are open (signoff/pending, drawn_core_notes).
      - the core's netlist and layout script; the main bench

@@ -1,6 +1,13 @@
 Run times
 =========
 
+``.ci/run`` on a clean clone of commit 894e71b (the redrawn core; an empty HOME, the shared folder beside it)
+took 19.9 minutes of wall time and 130 CPU-minutes on 8 cores, and exited 0. The spec check of the whole filter
+took 940 s, with 30 mismatch samples of trim at each of tt, ss_hot and ff_cold (90 in all, against 40 before),
+and the faults check 201 s. Its values.csv for both configurations equals that of the sign-off runs on the
+tree of commit 776d7ed, which the README and the datasheet give. ``make crossings`` on that tree took 21
+minutes and ``make headroom`` about 20, each beside other runs.
+
 ``.ci/run`` on a clean clone of commit 41c157c (an empty HOME, the shared folder beside it), with the model
 bench at five corners and the model's planted fault added, took 12.8 minutes of wall time and 81 CPU-minutes
 on 8 cores, and exited 0. The spec check of the whole filter took 543 s and the faults check 174 s (the model

@@ -27,9 +27,10 @@ with the capacitor array between the transconductors, and every filter bench sim
 ## Results
 
 Each cell gives two figures. The first is from `signoff run signoff/kolgmc.toml` and `signoff run
-signoff/kolgmc_core.toml` on the tree of commit 776d7ed: the whole filter simulated with the redrawn core (G1,
-G2, G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, and every other block as
-schematic with its junction and wire-load estimates. The second, in brackets, is the core before its redraw,
+signoff/kolgmc_core.toml` on the tree of commit 776d7ed (`.ci/run` on a clean clone of 894e71b wrote the
+same values): the whole filter simulated with the redrawn core (G1, G2, G3, C1, C2) drawn and extracted by
+Magic, wiring and well junctions included, and every other block as schematic with its junction and wire-load
+estimates. The second, in brackets, is the core before its redraw,
 from `.ci/run` on a clean clone of commit 41c157c; the before figures of the V_S loop and of the 30 seeds at
 ss_hot and ff_cold come from the same benches run on a copy of commit 0cc8175 (design notes, Redrawn core).
 The two model rows come from the model bench of the same sign-off run.
