@@ -8,21 +8,20 @@ def deck():
     """Loop gain of one transconductor at a time: a voltage run and a current run at its cut, the other
     transconductors' sources off."""
     nodes = {stage: spice.loop_nodes(stage) for stage in STAGES}
-    voltage = {stage: "@" + nodes[stage][2].replace("xtop.", "v.xtop.", 1) for stage in STAGES}
-    current = {stage: "@" + nodes[stage][3].replace("xtop.", "i.xtop.", 1) for stage in STAGES}
+    voltage = {stage: nodes[stage][2].replace("xtop.", "v.xtop.", 1) for stage in STAGES}
+    current = {stage: nodes[stage][3].replace("xtop.", "i.xtop.", 1) for stage in STAGES}
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alter @vsig[acmag] = 0"]
     for stage in STAGES:
-        branch = nodes[stage][2].replace("xtop.", "v.xtop.", 1) + "#branch"
-        lines += [f"alter {voltage[other]}[acmag] = {int(other == stage)}" for other in STAGES]
-        lines += [f"alter {current[other]}[acmag] = 0" for other in STAGES]
+        lines += [f"alter @{voltage[other]}[acmag] = {int(other == stage)}" for other in STAGES]
+        lines += [f"alter @{current[other]}[acmag] = 0" for other in STAGES]
         lines += ["ac dec 20 10k 2g",
                   f"wrdata vsloop_{stage}_ret.txt v({nodes[stage][0]})",
                   f"wrdata vsloop_{stage}_inj.txt v({nodes[stage][1]})",
                   "destroy all",
-                  f"alter {voltage[stage]}[acmag] = 0",
-                  f"alter {current[stage]}[acmag] = 1",
+                  f"alter @{voltage[stage]}[acmag] = 0",
+                  f"alter @{current[stage]}[acmag] = 1",
                   "ac dec 20 10k 2g",
-                  f"wrdata vsloop_{stage}_cur.txt {branch}",
+                  f"wrdata vsloop_{stage}_cur.txt {voltage[stage]}#branch",
                   "destroy all"]
     return "\n".join(lines + [".endc"]) + "\n"
 

@@ -222,8 +222,9 @@ def spice_number(token):
 
 def wiring_capacitance(nets, text=None, cell="kolgmc_biquad"):
     """Sum of the extracted capacitors (C lines) on each net of the drawn cell, to every other net, in F."""
-    start, end = subcircuit(netlist_text() if text is None else text, cell)
-    body = (netlist_text() if text is None else text)[start:end]
+    text = netlist_text() if text is None else text
+    start, end = subcircuit(text, cell)
+    body = text[start:end]
     totals = {net: 0.0 for net in nets}
     wanted = {net.lower(): net for net in nets}
     count = 0

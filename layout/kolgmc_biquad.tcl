@@ -406,11 +406,6 @@ proc isolated_well {b vdd_rail} {
 # quad's two rows in a p-well drawn tight around them, with the followers in their own wells at the bottom.
 # The ports' devices sit next to the bottom edge, where their trunks leave. All rails are m2; every net's
 # rails meet on an m3 trunk at the left. Only the rails of the quad's middle channel run over its p-well.
-proc scaled {size factor} {
-    lassign $size width length
-    return [list [expr {$width * $factor}] $length]
-}
-
 proc transconductor {name slices match joined} {
     global quad quad_split mirror mirror_split cascode sink sink_fingers follower follower_fingers
     global nls_copy nls_copy_fingers cascode_sink cascode_sink_fingers tail tail_fingers tail_out tail_out_fingers
