@@ -570,6 +570,23 @@ row-and-channel wiring runs every rail across its row's full width, and the 15 u
 wider. The difference between A and B is held by the trim on B instead, and Q at the five corners spans 0.699
 to 0.732 on the core alone against 0.685 to 0.724 before (signoff/pending, r11_node_wiring).
 
+Drawing the redrawn core
+------------------------
+
+Four faults came up while the new rows were drawn, each caught by ``signoff run signoff/kolgmc_core.toml
+--only lvs,drc``:
+
+- LVS shorted G1's A to cascode sources: G1's INN shares OUTP's quiet rail, and the quad's gates rose to it
+  through the cascode row's drops, whose columns lie on another pitch. OUTP is now the lowest upper rail of
+  that channel, so the risers stop below every cascode drop.
+- Two via pads landed 0.14 um apart on that same rail (a riser beside a drop), a metal spacing error on one
+  net. The drop routine now joins the pads of two drops that land within 0.8 um on one rail.
+- Latch-up spacing (LU.2, LU.3) failed in G1, whose doubled copies and tails were single instances of 16
+  and 8 fingers, over 15 um from a tap. They are drawn as two instances of G's cells with a tap between
+  every cell of those rows.
+- A quad of nine or eleven slices in two point-symmetric rows gave each device the wrong unit count (LVS
+  widths 27 against 33 um), which led to the odd-count rows above.
+
 V_S's capacitance and the quad well
 -----------------------------------
 
