@@ -4,7 +4,15 @@ vsup VDD 0 dc {vdd} pwl(0 {vstart} {ramp} {vdd})
 vsig SIG 0 dc {vdd/2} ac 1 sin({vdd/2} {tone1} {freq1} {delay})
 vsig2 SRC SIG dc 0 sin(0 {tone2} {freq2} {delay})
 rsrc SRC IN 1k
-ibias VDD IBIAS dc 10u
+
+* BIAS SOURCE
+* Only the 10 uA reference is ideal. The cascoded PMOS mirror gives the pin a real source's device noise.
+iref PCAS 0 dc 10u
+rref PREF PCAS 50k $ cascode gate 0.5 V below the diode, so the reference device keeps its VSD
+xmbr PRS PREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ Vov about 0.25 V at 10 uA, as the block's own PMOS reference
+xmbrc PREF PCAS PRS VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
+xmbo PO PREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ 1:1 copy
+xmboc IBIAS PCAS PO VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ holds the copy's VSD to the reference's over the pin's level and the supply
 
 * CODE PINS
 vt0 TS0 0 dc {vdd*(code - 2*floor(code/2))}

@@ -15,15 +15,23 @@ xmprc PB PC PR VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=
 xmnpc PC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 1:1 copy into the PC diode
 xmpc PC PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ a tenth of the reference, PR 0.15 V beyond Vdsat at ss_cold
 
+* GATE FILTERS
+* The legs copy filtered gate lines, each behind its own cascode, so no consumer's signal reaches the
+* filter. The start-up chain (xmnpb, xmnpc, xmpn) stays on the unfiltered diodes to keep it fast.
+xrng IBIAS NG VSS sky130_fd_pr__res_high_po w=1.41 l=216 $ about 50 kOhm, with the cap a 1.2 us time constant, settled long before 12 us
+xcng NG VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, its kT/C stays below the wide legs' own noise
+xrpg PB PG VSS sky130_fd_pr__res_high_po w=1.41 l=216 $ about 50 kOhm
+xcpg PG VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to VDD, so supply steps keep VSG
+
 * SINK LEGS
-xmsv SV IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 10 uA to kolgmc_vcbuf
+xmsv SV NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 10 uA to kolgmc_vcbuf
 xmsvc IVCBUF NC SV VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2
-xmsi SI IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the input level shift
+xmsi SI NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the input level shift
 xmsic ISHIN NC SI VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2
-xmsm SM IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the VCM level shift
+xmsm SM NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the VCM level shift
 xmsmc ISHCM NC SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2
 
 * SOURCE LEG
-xmso SO PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=401.2 ps=401.2 $ 100 uA to kolgmc_outbuf
+xmso SO PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=401.2 ps=401.2 $ 100 uA to kolgmc_outbuf
 xmsoc IOUTBUF PC SO VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=401.2 ps=401.2
 .ends kolgmc_bias

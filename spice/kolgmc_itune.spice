@@ -7,7 +7,13 @@ xm11d PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=3
 
 * PMOS MIRROR
 xmpd PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ VSG up to 1.6 V at code 31 keeps M11 saturated
-xmpo NLS PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ 1:1 copy of I11
+xmpo NLS PF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ 1:1 copy of I11
+
+* MIRROR GATE FILTER
+* The copy's gate is filtered instead of NLS, which must stay a low-impedance diode node. The filter
+* takes out the noise of the DAC, the VC buffer, M11 and xmpd together.
+xrpf PD PF VSS sky130_fd_pr__res_high_po w=1.41 l=216 $ about 50 kOhm, 1.2 us with the cap, so start-up and code steps settle in a few us
+xcpf PF VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to VDD, so supply steps keep VSG
 
 * NLS DIODE
 xmnls NLS NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ reference of every follower sink, Vdsat 0.3 of the follower overdrive
