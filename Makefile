@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 # The benches are started by signoff as python3, so the environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test netlists headroom probe crossings records mismatch100 plots layout picture clean
+.PHONY: all signoff test netlists headroom probe crossings records drift mismatch100 plots layout picture clean
 
 all: signoff
 
@@ -59,6 +59,20 @@ records: $(VENV)/ready netlists layout
 	-signoff sim $(RECORDS) model --corner drift_ss --at temp=-40,-15,10,27,50,85 --out build/records/drift_ss
 	-signoff sim $(RECORDS) model --corner drift_tt --at vdd=3.0,3.15,3.3,3.45,3.6 --out build/records/drift_vdd
 	$(PYTHON) doc/records.py
+
+# fo and Q on transistors (extracted core) at tt's best code over temperature and supply, one AC run a point.
+# The search at tt finds the code and the sweeps take it as the parameter fixed_code, two runs at a time. A
+# point that fails is written into doc/drift.rst as a miss, and doc/drift.py then exits non-zero.
+DRIFT_TEMPS := -40,-15,10,27,50,85
+DRIFT_SUPPLIES := 3.0,3.15,3.3,3.45,3.6
+
+drift: $(VENV)/ready netlists layout
+	rm -rf build/drift
+	-signoff sim $(RECORDS) drift --corner tt --out build/drift/search
+	-code=$$($(PYTHON) doc/drift.py code) && { \
+	  signoff sim $(RECORDS) drift --corner tt -j 2 --at fixed_code=$$code --at temp=$(DRIFT_TEMPS) --out build/drift/temp; \
+	  signoff sim $(RECORDS) drift --corner tt -j 2 --at fixed_code=$$code --at vdd=$(DRIFT_SUPPLIES) --out build/drift/vdd; }
+	$(PYTHON) doc/drift.py table --temperatures=$(DRIFT_TEMPS) --supplies=$(DRIFT_SUPPLIES)
 
 mismatch100: $(VENV)/ready netlists layout
 	rm -rf build/records/mismatch100

@@ -454,6 +454,46 @@ def integrated_noise(freq, density, f1, f2):
     return math.sqrt(float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2.0)))
 
 
+# DRIFT AT A FIXED CODE
+
+def drift_coefficient(x, fo, at, half_width=None):
+    """fo's slope at x = at in % of fo per unit of x (%/K, %/V): a straight line through the points within
+    half_width of at, or through every point, divided by the line's value at at."""
+    x = _vector("drift_coefficient: x", x)
+    fo = _vector("drift_coefficient: fo", fo)
+    if fo.size != x.size:
+        raise MeasureError(f"drift_coefficient: x has {x.size} points but fo has {fo.size}")
+    if np.any(fo <= 0):
+        raise MeasureError("drift_coefficient: fo must be positive")
+    order = np.argsort(x)
+    x, fo = _pair("drift_coefficient", x[order], "x", fo[order], positive=False)
+    if half_width is not None:
+        if not half_width > 0:
+            raise MeasureError(f"drift_coefficient: half_width must be positive, got {half_width!r}")
+        inside = np.abs(x - at) <= half_width * (1 + 1e-9)
+        x, fo = x[inside], fo[inside]
+        if x.size < 2:
+            raise MeasureError(f"drift_coefficient: {x.size} point within {half_width:g} of {at:g}, need 2")
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"drift_coefficient: {at:g} outside the points ({x[0]:g} to {x[-1]:g})")
+    slope, offset = np.polyfit(x, fo, 1)
+    return float(100.0 * slope / (slope * at + offset))
+
+
+def retrim_distance(coefficient_pct, offset_pct=0.0, window_pct=3.0):
+    """How far the condition (K, V) can move before fo leaves +-window_pct of the window's centre, from a
+    start offset_pct off the centre and drifting toward the nearer edge."""
+    values = {"coefficient_pct": coefficient_pct, "offset_pct": offset_pct, "window_pct": window_pct}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MeasureError(f"retrim_distance: {name} = {value!r} is not a finite number")
+    if coefficient_pct == 0:
+        raise MeasureError("retrim_distance: a zero coefficient never leaves the window")
+    if not abs(offset_pct) < window_pct:
+        raise MeasureError(f"retrim_distance: the start {offset_pct:g} % is not inside +-{window_pct:g} %")
+    return (window_pct - abs(offset_pct)) / abs(coefficient_pct)
+
+
 # SELECTION AND OUTPUT
 
 def worst(values, key):

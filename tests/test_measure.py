@@ -13,9 +13,9 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from kolgmc.measure import (MeasureError, code_steps, double_injection, f3db, fit_lowpass2, flatness_db,
-                            integrated_noise, phase_margin, print_figures, read_ac, read_ac_nodes, read_noise, read_tran, thd,
-                            tone, worst)
+from kolgmc.measure import (MeasureError, code_steps, double_injection, drift_coefficient, f3db, fit_lowpass2,
+                            flatness_db, integrated_noise, phase_margin, print_figures, read_ac, read_ac_nodes,
+                            read_noise, read_tran, retrim_distance, thd, tone, worst)
 
 BOLTZMANN = 1.380649e-23
 FREQ = np.logspace(5, 8, 151)  # 50 points a decade
@@ -323,6 +323,76 @@ def test_integrated_noise_bounds_outside_raise():
         integrated_noise(freq, density, 100.0, 1e6)
     with pytest.raises(MeasureError, match="band"):
         integrated_noise(freq, density, 1e3, 1e9)
+
+
+# DRIFT AT A FIXED CODE
+
+TEMPS = np.array([-40.0, -15.0, 10.0, 27.0, 50.0, 85.0])
+
+
+@pytest.mark.parametrize("coefficient", [-0.5, 0.25])
+def test_drift_coefficient_of_a_line(coefficient):
+    fo = 10e6 * (1 + coefficient / 100 * (TEMPS - 27))
+    assert drift_coefficient(TEMPS, fo, 27) == pytest.approx(coefficient, rel=1e-9)
+    assert drift_coefficient(TEMPS, fo, 27, half_width=25) == pytest.approx(coefficient, rel=1e-9)
+
+
+def test_drift_coefficient_against_supply():
+    supplies = np.array([3.0, 3.15, 3.3, 3.45, 3.6])
+    fo = 9.8e6 * (1 + 0.5 * (supplies - 3.3))
+    assert drift_coefficient(supplies, fo, 3.3) == pytest.approx(50.0, rel=1e-9)
+    assert drift_coefficient(supplies, fo, 3.3, half_width=0.15) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_drift_coefficient_around_a_point_of_a_curve():
+    fo = 10e6 * ((TEMPS + 273.15) / 300.15) ** -1.5
+    local = drift_coefficient(TEMPS, fo, 27, half_width=25)
+
+    # The window 10 to 50 C is not centred on 27 C, so the line leans a little toward the flatter side
+    assert local == pytest.approx(-1.5 / 300.15 * 100, rel=0.05)
+    assert drift_coefficient(TEMPS, fo, 27) < local < 0
+    shuffled = [5, 0, 3, 1, 4, 2]
+    assert drift_coefficient(TEMPS[shuffled], fo[shuffled], 27, half_width=25) == pytest.approx(local, rel=1e-12)
+
+
+def test_drift_coefficient_bad_input_raises():
+    fo = 10e6 * (1 - 0.005 * (TEMPS - 27))
+    with pytest.raises(MeasureError, match="at least 2"):
+        drift_coefficient([], [], 27)
+    with pytest.raises(MeasureError, match="6 points but fo has 5"):
+        drift_coefficient(TEMPS, fo[:5], 27)
+    with pytest.raises(MeasureError, match="NaN"):
+        drift_coefficient(TEMPS, np.where(TEMPS == 50, np.nan, fo), 27)
+    with pytest.raises(MeasureError, match="positive"):
+        drift_coefficient(TEMPS, -fo, 27)
+    with pytest.raises(MeasureError, match="increasing"):
+        drift_coefficient([27, 27, 50], fo[:3], 27)
+    with pytest.raises(MeasureError, match="1 point within 5"):
+        drift_coefficient(TEMPS, fo, 27, half_width=5)
+    with pytest.raises(MeasureError, match="outside"):
+        drift_coefficient(TEMPS, fo, 125)
+    with pytest.raises(MeasureError, match="not a numeric"):
+        drift_coefficient(TEMPS, ["10e6", "x"] * 3, 27)
+
+
+def test_retrim_distance():
+    assert retrim_distance(-0.5) == pytest.approx(6.0)
+    assert retrim_distance(0.5) == pytest.approx(6.0)
+    assert retrim_distance(-0.5, 2.0) == pytest.approx(2.0)
+    assert retrim_distance(-0.5, -2.0) == pytest.approx(2.0)
+    assert retrim_distance(50.0, 2.4) == pytest.approx(0.012)
+    assert retrim_distance(-0.5, 1.0, window_pct=2.0) == pytest.approx(2.0)
+
+
+def test_retrim_distance_bad_input_raises():
+    with pytest.raises(MeasureError, match="zero coefficient"):
+        retrim_distance(0.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        retrim_distance(-0.5, 3.0)
+    with pytest.raises(MeasureError, match="coefficient_pct"):
+        retrim_distance(float("nan"))
+    with pytest.raises(MeasureError, match="offset_pct"):
+        retrim_distance(-0.5, None)
 
 
 # READERS

@@ -1,0 +1,51 @@
+import os
+
+from kolgmc import spice
+from kolgmc.measure import MeasureError, f3db, fit_lowpass2, print_figures, read_ac
+
+
+def fixed_code(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not value.is_integer() or int(value) not in spice.CODES:
+        raise MeasureError(f"drift: fixed_code {text} is no code")
+    return int(value)
+
+
+def response_figures(freq, h):
+    fo = f3db(freq, h)
+    _, q, _, _ = fit_lowpass2(freq, h, fo / 10, fo * 2)
+    return {"fo_mhz": fo / 1e6, "q": q}
+
+
+# SEARCH AT THE REFERENCE POINT
+
+def search():
+    """The best code, as the model bench finds it, with the codes either side for the step."""
+    best, fo = spice.search_best()
+    missing = [code for code in (best - 1, best + 1) if code in spice.CODES and code not in fo]
+    if missing:
+        fo |= {code: f3db(*response) for code, response in spice.code_responses("neighbours", missing).items()}
+    figures = {"best_code": best} | response_figures(*read_ac(spice.folder() / f"ac_{best}.txt"))
+    if best - 1 in fo:
+        figures["step_below_pct"] = 100 * (fo[best] / fo[best - 1] - 1)
+    if best + 1 in fo:
+        figures["step_above_pct"] = 100 * (fo[best + 1] / fo[best] - 1)
+    return figures
+
+
+# ONE AC RUN AT THE FIXED CODE
+
+def measure():
+    text = os.environ.get("SIGNOFF_FIXED_CODE")
+    if text is None:
+        print_figures(search())
+        return
+    code = fixed_code(text)
+    freq, h = spice.code_responses("fixed", [code])[code]
+    print_figures({"code": code} | response_figures(freq, h))
+
+
+spice.main(measure)

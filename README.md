@@ -117,6 +117,7 @@ signoff/pending. Runs outside CI, whose results are recorded in doc/:
 | `make picture` | the layout picture doc/layout.png |
 | `make plots` | the datasheet plots from the last sign-off run |
 | `make records` | the model bench and THD points at the five corners, and the model bench at a fixed code over temperature and supply (records/kolgmc_records.toml); writes doc/records.rst and its plots |
+| `make drift` | fo and Q on transistors (extracted core) at tt's best code over temperature and supply, one AC run a point (records/kolgmc_records.toml, bench drift); writes doc/drift.rst and doc/drift.png |
 | `make mismatch100` | the trim bench over 100 mismatch seeds at tt; writes doc/records.rst |
 
 ## Tools
