@@ -386,15 +386,73 @@ dB). No row of the specification judges these points.
 fo against temperature and supply
 ---------------------------------
 
-The model bench at code 17, tt's best code at 3.3 V and 27 C, on the core before its redraw (``make records``,
-Records note; model, with the
-whole filter's fo on transistors beside it, which agrees within 0.7 %). fo falls as the quads' mobility falls
-with temperature, and rises with VDD, because the DAC's string divides VDD.
+At a fixed code fo falls as the quads' mobility falls with temperature, and rises with VDD, because the DAC's
+string divides VDD. The figures below come from ``make drift`` on commit ea4f268 (Drift note): the whole
+filter on transistors with the extracted core, on the tt process with R and C typical, at code 17. That is the
+best code which the same bench finds at 3.3 V and 27 C, where it gives 9.957 MHz, and each point is one AC run
+at that code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition at code 17
+   * - fo's coefficient at code 17, tt
+     - Fitted over
+     - Value (transistors, extracted core)
+     - fo at the ends (MHz)
+   * - Temperature, at 3.3 V
+     - 10 to 50 C
+     - -0.503 %/K
+     -
+   * - Temperature, at 3.3 V
+     - -40 to 85 C
+     - -0.547 %/K
+     - 14.69 at -40 C, 7.56 at 85 C
+   * - Supply, at 27 C
+     - 3.15 to 3.45 V
+     - +49.3 %/V
+     -
+   * - Supply, at 27 C
+     - 3.00 to 3.60 V
+     - +49.1 %/V
+     - 8.48 at 3.0 V, 11.41 at 3.6 V
+
+Each coefficient is the slope of a straight line through the points in its range, over the line's value at
+27 C or 3.3 V. Q stays within 0.709 to 0.713 over all of these points.
+
+The trim is found at the operating temperature and supply, and must be found again when either has moved far
+enough to take fo out of the 9.7 to 10.3 MHz window. With the coefficients around 27 C and 3.3 V, and fo
+drifting toward the nearer edge, that happens after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fo where the code was found
+     - Temperature
+     - Supply
+   * - 10 MHz, the window's centre
+     - 6.0 K
+     - 61 mV
+   * - 2.41 % off 10 MHz, the edge of tt's half step (the steps either side of code 17 are 4.83 % and 4.81 %)
+     - 1.2 K
+     - 12 mV
+   * - 2.75 % off 10 MHz, the edge of the largest half step that trim_step_max (5.5 %) allows
+     - 0.5 K
+     - 5.1 mV
+
+A receiver that trims once at start-up therefore needs a new search after a change of a few kelvin or a few
+tens of millivolts. A tuning that tracks temperature and supply is not part of this design (design review,
+Review of the drawn core, R17).
+
+.. image:: drift.png
+
+The model bench gave the same picture at code 17 on the core before its redraw (``make records`` on commit
+0822a5d, Records note), and has not been rerun on the redrawn core. It also covers the ss process, which the
+transistor record above does not. The transistors of that run agree with the model within 0.7 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition at code 17, core before its redraw
      - fo's coefficient (model)
      - fo at the ends, model (MHz)
    * - tt, 3.3 V, R and C typical, -40 to 85 C
@@ -407,12 +465,7 @@ with temperature, and rises with VDD, because the DAC's string divides VDD.
      - +50.5 %/V
      - 8.34 at 3.0 V, 11.31 at 3.6 V
 
-Q stays within 0.672 to 0.700 on the model and 0.684 to 0.710 on transistors over all of these. The trim is
-found at the operating temperature and supply, and must be found again when either moves: from a code that
-put fo at exactly 10 MHz, the 3 % window is left after about 5 K or 60 mV, and from a code at the edge of its
-half step (up to 2.7 % from 10 MHz) after well under 1 K or 10 mV. A receiver that trims once at start-up
-therefore needs a new search after any such change; a tuning that tracks temperature and supply is not part
-of this design (design review, Review of the drawn core, R17).
+On that record Q stays within 0.672 to 0.700 on the model and 0.684 to 0.710 on transistors.
 
 .. image:: drift_records.png
 

@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -94,8 +93,7 @@ def show(value, form):
 
 def write(temperatures, supplies):
     reference, reason = search()
-    lines = ["fo at a fixed code against temperature and supply",
-             "=================================================", ""]
+    lines = ["Drift", "=====", ""]
     if reference is None:
         lines += [f"Written by doc/drift.py on commit {commit()}. The search at tt left no code, so nothing was "
                   f"swept: {reason}."]
@@ -104,7 +102,8 @@ def write(temperatures, supplies):
     code = int(reference["best_code"])
     fo_reference = reference["fo_mhz"]
     steps = [reference[name] for name in ("step_below_pct", "step_above_pct") if name in reference]
-    lines += [f"Written by doc/drift.py from the runs of ``make drift`` in build/drift, on commit {commit()}. Every "
+    made = commit()
+    lines += [f"Written by doc/drift.py from the runs of ``make drift`` in build/drift, on commit {made}. Every "
               "figure comes from transistors: the whole filter with the core drawn and extracted, and the other "
               f"blocks on their schematics, on the tt process with R and C typical. The code is {code}, tt's best "
               "code at 3.3 V and 27 C, which the same bench (drift, records/kolgmc_records.toml) finds before the "
@@ -124,14 +123,16 @@ def write(temperatures, supplies):
         for value in values:
             if value in found:
                 data = found[value]
-                rows.append([settings["form"].format(value), f"{data['fo_mhz']:.3f}", f"{100 * (data['fo_mhz'] / fo_reference - 1):+.2f}",
+                change = 100 * (data["fo_mhz"] / fo_reference - 1)
+                rows.append([settings["form"].format(value), f"{data['fo_mhz']:.3f}", f"{change:+.2f}",
                              f"{data['q']:.3f}"])
             else:
                 rows.append([settings["form"].format(value), f"failed: {dict(missed)[value]}", "", ""])
         lines += [f"fo against {settings['name'].lower()}, at {settings['held']}:", ""]
         lines += table([settings["label"], "fo (MHz)", "fo against 27 C, 3.3 V (%)", "Q"], rows)
         coefficients[key] = {"local": coefficient(found, key, settings["half_width"]), "whole": coefficient(found, key)}
-        near = [value for value in values if abs(value - settings["reference"]) <= settings["half_width"] * (1 + 1e-9)]
+        reach = settings["half_width"] * (1 + 1e-9)
+        near = [value for value in values if abs(value - settings["reference"]) <= reach] or [settings["reference"]]
         spans[key] = {"local": (min(near), max(near)), "whole": (min(values), max(values))}
 
     # COEFFICIENTS
@@ -166,12 +167,12 @@ def write(temperatures, supplies):
 
     if misses:
         lines += ["Points that failed: " + "; ".join(misses) + ".", ""]
-    lines += plot(runs, code, fo_reference)
+    lines += plot(runs, code, fo_reference, made)
     (OUT / "drift.rst").write_text("\n".join(lines).rstrip() + "\n")
     return not misses and all(isinstance(value, float) for pair in coefficients.values() for value in pair.values())
 
 
-def plot(runs, code, fo_reference):
+def plot(runs, code, fo_reference, made):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
     for axis, (key, found) in zip(axes, runs.items()):
         settings = SWEEPS[key]
@@ -184,7 +185,8 @@ def plot(runs, code, fo_reference):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel(f"fo at code {code} (MHz)")
     axes[0].legend(fontsize=8)
-    figure.suptitle(f"kolgmc fo at code {code}, tt, transistors with the extracted core, make drift", fontsize=10)
+    figure.suptitle(f"kolgmc fo at code {code}, tt, transistors with the extracted core, make drift on {made}",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "drift.png", dpi=80)
     plt.close(figure)
