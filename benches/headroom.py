@@ -6,18 +6,19 @@ import numpy as np
 from kolgmc import spice
 from kolgmc.measure import MeasureError, print_figures, read_wrdata
 
-SWING = 0.3
+PEAK = 0.2
+OFFSET = 0.05
 PER_FILE = 8
 FET = re.compile(r"sky130_fd_pr__([np])fet_g5v0d10v5$", re.I)
 STAGES = ("g1", "g2", "g3")
 TOP_NODES = ["xtop.ins", "xtop.vcm", "xtop.a", "xtop.b", "out", "xtop.vc", "xtop.vcraw", "xtop.xdac.v_r", "xtop.nls"]
 MAGIC_DEVICE = re.compile(r"x\d+$")
 
-# Devices that sit in triode by design (the DAC's switches, the cascode bias's top device), and the output
-# leg that drives only a dummy load, by label in schematic and in extracted naming. An extracted device is
-# labelled by its two channel nets in alphabetical order and then its gate.
+# Devices that sit in triode by design (the DAC's switches, the cascode bias's top device), and the mirror
+# whose output drives only a dummy load (its units and cascodes), by label in schematic and in extracted
+# naming. An extracted device is labelled by its two channel nets in alphabetical order and then its gate.
 TRIODE = re.compile(r"^xdac_|_xm27$|^xbiquad_vdd_xg\d_px_xg\d_pc$")
-DUMMY_SIDE = re.compile(r"^x(g1|g2)_xm8c?$|^xg3_xm6c?$|^xbiquad_(\w+_)?(dum\d|xg[12]_s8|xg3_s6)_")
+DUMMY_SIDE = re.compile(r"^x(g1|g2)_xm[78]c?$|^xg3_xm[56]c?$|^xbiquad_(\w+_)?(dum\d|xg[12]_s[78]|xg3_s[56])_")
 
 
 def stage_node(stage, node):
@@ -69,7 +70,9 @@ def deck(devices):
         vectors += [f"@m.{name}.msky130_fd_pr__{kind}fet_g5v0d10v5[{part}]" for part in ("vds", "vdsat")]
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"save {vector}" for vector in vectors]
-    lines += ["let mid = @vsup[dc]/2", f"let low = mid - {SWING}", f"let high = mid + {SWING}", "dc vsig $&low $&high 0.02"]
+    # IN over the thd bench's peak and the input's DC range either side of VDD/2
+    reach = PEAK + OFFSET
+    lines += ["let mid = @vsup[dc]/2", f"let low = mid - {reach}", f"let high = mid + {reach}", "dc vsig $&low $&high 0.01"]
     files = [vectors[index:index + PER_FILE] for index in range(0, len(vectors), PER_FILE)]
     lines += [f"wrdata headroom_{index}.txt " + " ".join(names) for index, names in enumerate(files)]
     return "\n".join(lines + [".endc"]) + "\n", files
@@ -105,9 +108,9 @@ def measure():
         data = sweep(code, body, files)
         b = data["v(xtop.b)"]
         middle = len(b) // 2
-        window = np.abs(b - b[middle]) <= SWING
-        if np.count_nonzero(window) < 5:
-            raise MeasureError(f"headroom at code {code}: fewer than 5 sweep points with B within {SWING} V of mid")
+        if len(b) < 41:
+            raise MeasureError(f"headroom at code {code}: the sweep has {len(b)} points, expected 51")
+        figures[f"{tag}_b_low_v"], figures[f"{tag}_b_high_v"] = b.min(), b.max()
 
         margins = defaultdict(lambda: np.inf)
         signal = {}
@@ -115,7 +118,7 @@ def measure():
             if TRIODE.search(label):
                 continue
             stem = f"@m.{name}.msky130_fd_pr__{kind}fet_g5v0d10v5"
-            margin = (np.abs(data[stem + "[vds]"]) - np.abs(data[stem + "[vdsat]"]))[window].min()
+            margin = (np.abs(data[stem + "[vds]"]) - np.abs(data[stem + "[vdsat]"])).min()
             margins[label] = min(margins[label], margin)
             if not DUMMY_SIDE.search(label):
                 signal[name] = margin
@@ -124,8 +127,8 @@ def measure():
         print(f"* code {code}: tightest signal-path device {worst} ({labels[worst]}), {signal[worst]:.3f} V")
         for stage in STAGES:
             level = {node: data[f"v({stage_node(stage, node)})"] for node in ("vx", "vy", "vs")}
-            figures[f"{tag}_lowest_vx_{stage}_v"] = min(level["vx"][window].min(), level["vy"][window].min())
-            figures[f"{tag}_lowest_vs_{stage}_v"] = level["vs"][window].min()
+            figures[f"{tag}_lowest_vx_{stage}_v"] = min(level["vx"].min(), level["vy"].min())
+            figures[f"{tag}_lowest_vs_{stage}_v"] = level["vs"].min()
         figures |= {f"{tag}_margin_{name}_v": value for name, value in margins.items()}
         figures |= {f"{tag}_op_{role(name[2:-1]).replace('xbiquad_', '')}_v": values[middle]
                     for name, values in data.items() if name.startswith("v(")}

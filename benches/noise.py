@@ -7,7 +7,7 @@ from kolgmc.measure import MeasureError, integrated_noise, print_figures, read_n
 BAND = (10e3, 20e6)
 SOURCE = re.compile(r"^onoise_total[._](\S+)\s*=\s*(\S+)\s*$", re.M)
 FLICKER = re.compile(r"(\.|_)1overf$")
-BLOCKS = ("bias", "dac", "vcbuf", "itune", "shin", "shcm", "vcm", "biquad", "outbuf")
+BLOCKS = ("bias", "dac", "vcbuf", "itune", "shin", "vcm", "biquad", "outbuf")
 FIXTURE = "source"
 
 

@@ -7,6 +7,7 @@ from kolgmc.measure import (MeasureError, code_steps, f3db, fit_lowpass2, flatne
 
 def measure():
     responses = spice.code_responses("trim")
+    levels = spice.printed((spice.folder() / "trim.log").read_text(errors="replace"), ["xtop.ins", "xtop.vcm"])
     best, fo = spice.best_code(responses)
     q, q_biquad, flat_out, flat_ins = {}, {}, {}, {}
     for code, (freq, out) in responses.items():
@@ -37,7 +38,7 @@ def measure():
         "q_biquad": q_biquad[best], "q_biquad_min": q_biquad_min, "q_biquad_max": q_biquad_max,
         "flat_out_db": flat_out_db, "flat_ins_db": flat_ins_db, "flat_db": max(flat_out_db, flat_ins_db),
         "flat_out_code": flat_out_code, "flat_ins_code": flat_ins_code,
-        "step_min_pct": step_min, "step_max_pct": step_max,
+        "step_min_pct": step_min, "step_max_pct": step_max, "ins_vcm_mv": (levels["xtop.ins"] - levels["xtop.vcm"]) * 1e3,
     })
 
 

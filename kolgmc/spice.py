@@ -52,6 +52,18 @@ def from_rest(body):
     return re.search(r"(?im)^\s*\.?tran\b[^\n]*\buic\b", body) is not None
 
 
+def input_offset():
+    """IN's DC offset from VDD/2 in volts, from the parameter offset that a row's at sets (0 without it). The
+    header's .param comes before the fixture's default, so the run repeats it last."""
+    value = os.environ.get("SIGNOFF_OFFSET")
+    if value is None:
+        return {}
+    try:
+        return {"offset": spice_number(value)}
+    except SimulationError:
+        raise SimulationError(f"SIGNOFF_OFFSET = {value!r} is not a number") from None
+
+
 def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture=FIXTURE, guess=True):
     """Run benches/DECK (or the control text BODY) with the header, the cells and the upper levels, in the run
     folder. A deck around the fixture starts its operating points from the nets' levels at the middle code
@@ -68,7 +80,7 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     lines += [f'.include "{fixture}"'] if fixture else []
     lines += [f'.include "{operating_guess()}"'] if fixture and guess and not from_rest(body) else []
     lines.append(body)
-    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    lines += [f".param {key}={value}" for key, value in (input_offset() | (params or {})).items()]
     path = where / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
     log = where / f"{name}.log"

@@ -34,7 +34,7 @@ set pair_split 4
 set loop_mirror {24 2}
 set loop_split 4
 set replica {15 1}
-set triode {0.9 1}
+set triode {0.8 1}
 set miller {1 8.5 2 16}
 set zero_length {1 4 2 0.6}
 set tail_out {32 2}

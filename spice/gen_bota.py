@@ -42,7 +42,7 @@ def shared(match):
         "* MIRROR CASCODE BIAS",
         mos("xm25", "PC", "NLS", "VSS", "VSS", NFET, 19.2, 2, "I11 x 8/35, one quad unit's current, so PC tracks the code"),
         mos("xm26", "PC", "PC", "PX", "VDD", PFET, 15, 1, "replica of a cascode unit at the unit's own density"),
-        mos("xm27", "PX", "PC", "VDD", "VDD", PFET, 0.9, 1, "in triode, sets the mirror VSD: wider gives B more room at ss_hot, narrower the mirror more at ff_cold"),
+        mos("xm27", "PX", "PC", "VDD", "VDD", PFET, 0.8, 1, "in triode, sets the mirror VSD: wider gives B more room at ss_hot, narrower the mirror more at ff_cold"),
     ]
 
 

@@ -28,8 +28,8 @@ xmsv SV NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 p
 xmsvc IVCBUF NC SV VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2
 xmsi SI NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the input level shift
 xmsic ISHIN NC SI VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2
-xmsm SM NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the VCM level shift
-xmsmc ISHCM NC SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2
+xmsm SM NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=36 as=36 pd=121.2 ps=121.2 $ 50 uA to the VCM replica, a quarter of the input leg
+xmsmc ISHCM NC SM VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=36 as=36 pd=121.2 ps=121.2
 
 * SOURCE LEG
 xmso SO PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=401.2 ps=401.2 $ 100 uA to kolgmc_outbuf

@@ -23,7 +23,7 @@ xrz Y YC VSS sky130_fd_pr__res_high_po_0p35 l=4 $ about 4.6 kOhm in series: a le
 * MIRROR CASCODE BIAS
 xm25 PC NLS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=19.2 l=2 ad=11.52 as=11.52 pd=39.6 ps=39.6 $ I11 x 8/35, one quad unit's current, so PC tracks the code
 xm26 PC PC PX VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 ad=9 as=9 pd=31.2 ps=31.2 $ replica of a cascode unit at the unit's own density
-xm27 PX PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.9 l=1 ad=0.54 as=0.54 pd=3 ps=3 $ in triode, sets the mirror VSD: wider gives B more room at ss_hot, narrower the mirror more at ff_cold
+xm27 PX PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=1 ad=0.48 as=0.48 pd=2.8 ps=2.8 $ in triode, sets the mirror VSD: wider gives B more room at ss_hot, narrower the mirror more at ff_cold
 
 * SLICE 1
 xq1_s1 D1 INP VS VS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5 ad=1.8 as=1.8 pd=7.2 ps=7.2 $ quad unit, L 3.5 um for flicker and go, K for Vov near 0.5 V at fs_hot

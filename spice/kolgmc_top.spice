@@ -7,9 +7,8 @@ xitune VDD VSS VC NLS kolgmc_itune
 
 * LEVEL SHIFT
 xshin VDD VSS IN INS ISHIN kolgmc_inshift
-xvcm VDD VSS VMID kolgmc_vcm
-xshcm VDD VSS VMID VCM ISHCM kolgmc_inshift
-xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF holds VCM against the quads' Cgs current, which lifted Q at the top codes
+xvcm VDD VSS VCM ISHCM kolgmc_vcm
+xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF holds VCM against the quads' Cgs current, which lifted Q at the top codes, and filters the replica's noise
 
 * FILTER AND BUFFER
 xbiquad VDD VSS INS VCM NLS A B kolgmc_biquad
@@ -24,7 +23,7 @@ cwvcraw VCRAW VSS 20f $ estimate
 cwvc VC VSS 50f $ estimate
 cwnls NLS VSS 150f $ estimate
 cwins INS VSS 40f $ estimate
-cwvmid VMID VSS 20f $ estimate
+cwb B VSS 20f $ estimate, B's route from the core to the output buffer, about 150 um
 cwvcm VCM VSS 60f $ estimate
 cwout OUT VSS 50f $ estimate
 .ends kolgmc_top
