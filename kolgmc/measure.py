@@ -373,6 +373,9 @@ def phase_margin(freq, t):
         raise MeasureError(f"phase_margin: |T| stays above 1 up to {freq[-1]:g} Hz")
     ugf, i, share = found
     phase_ugf = phase[i] + share * (phase[i + 1] - phase[i])
+    if not -360.0 < phase_ugf <= 0.0:
+        raise MeasureError(f"phase_margin: T's phase has turned to {phase_ugf:.1f} deg at the unity crossing "
+                           f"({ugf:g} Hz), past a whole turn, so no single margin describes the loop")
     return float(180.0 + phase_ugf), float(ugf)
 
 

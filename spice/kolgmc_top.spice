@@ -8,7 +8,7 @@ xitune VDD VSS VC NLS kolgmc_itune
 * LEVEL SHIFT
 xshin VDD VSS IN INS ISHIN kolgmc_inshift
 xvcm VDD VSS VCM ISHCM kolgmc_vcm
-xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF holds VCM against the quads' Cgs current, which lifted Q at the top codes, and filters the replica's noise
+xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF holds VCM against the quads' Cgs current, which lifted Q at the top codes, and filters the replica's noise
 
 * FILTER AND BUFFER
 xbiquad VDD VSS INS VCM NLS A B kolgmc_biquad

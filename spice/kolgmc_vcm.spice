@@ -28,7 +28,7 @@ xmps VR IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=112.5 l=2 ad=67.5 as=67.5 p
 xmns NS NL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=135 l=1 ad=81 as=81 pd=271.2 ps=271.2
 
 * OUTPUT FILTER
-xrf VR VCM VSS sky130_fd_pr__res_high_po w=1.41 l=216 $ about 50 kOhm into the 20 pF on VCM, a corner near 160 kHz; VCM takes no DC current
+xrf VR VCM VSS sky130_fd_pr__res_high_po w=1.41 l=22 $ about 5 kOhm into the 40 pF on VCM, a corner near 800 kHz; at 50 kOhm VCM joined G2's and G3's V_S loops, which peaked near 300 kHz
 
 * WELL JUNCTIONS
 * Estimates until layout: six fingers of 40 um (xmf) and one of 17 um (xmd) in one p-well, drawn as in

@@ -274,6 +274,12 @@ def test_phase_margin_errors():
     with pytest.raises(MeasureError, match="loop sign"):
         phase_margin(freq, -loop)
 
+    # A phase that turns a whole way round below unity gain (as a second loop through a soft node can make it)
+    # would read as 360 degrees more margin
+    turn = np.exp(2j * np.pi * np.clip(np.log10(freq / 1e5), 0.0, 1.0))
+    with pytest.raises(MeasureError, match="whole turn"):
+        phase_margin(freq, loop * turn)
+
 
 # WORST
 
