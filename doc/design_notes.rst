@@ -680,3 +680,182 @@ ff_cold with R and C high, which missed at 42.1 degrees before, now has 55.4. TH
 and at ss with R and C low at -40 C (-37.5 dB), where the best code (9) runs the quads at low overdrive and
 B's swing is the redraw's 12 % larger one. Flatness at ff_cold with R and C high is 0.150 dB. These stay on
 the pending list (corner_crossings) for the common-mode rework of the design review's R14 and R15.
+
+Common mode, bias noise and the input's DC range
+================================================
+
+The notes below come from the review of the drawn core's R14 to R16: THD with IN's DC level 50 mV either side
+of VDD/2, the sf skew, and the noise of the bias and tuning chains. Unless a note says otherwise, each figure
+is from ``signoff sim`` of one bench at one corner on the extracted core, with the change made in a copy of the
+project; the copies are not kept.
+
+The table sets the design before this rework (the sign-off run of commit 776d7ed, and for THD off VDD/2 the
+thd bench on a copy of commit 4fc4785, whose circuit is the same) beside the one after it (the sign-off run of
+commit 8b2656a), both with the core drawn and extracted. Each corner's figures are given in the order tt,
+ss_hot, ss_cold, ff_cold, fs_hot. The noise before had a noiseless bias source, and after has the transistor
+source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - THD at VDD/2 (dB)
+     - -45.5, -38.6, -41.0, -39.4, -47.7
+     - -48.2, -44.8, -45.9, -41.0, -47.7
+   * - THD with IN 50 mV below VDD/2 (dB)
+     - -44.5, -45.3, -40.0, -37.9, -44.9
+     - -46.6, -48.0, -43.4, -39.4, -48.6
+   * - THD with IN 50 mV above VDD/2 (dB)
+     - -46.3, -35.1, -41.7, -40.7, -45.9
+     - -49.2, -40.3, -47.9, -42.5, -42.9
+   * - THD at the crossings sf_hot and ss with R and C low at -40 C (dB)
+     - -33.1, -37.5
+     - -47.3, -42.6
+   * - Common mode at the best code (V)
+     - 2.18, 2.04, 2.04, 2.31, 1.89
+     - 1.98, 1.90, 1.78, 2.05, 1.91
+   * - Output noise (uVrms)
+     - 222, 237, 183, 195, 238
+     - 186, 198, 154, 166, 201
+   * - Noise of kolgmc_bias, of the tuning chain (DAC, vcbuf, itune) at ss_hot (uVrms)
+     - 111, 96
+     - 40, 38
+   * - Noise of the input chain, of the VCM chain at ss_hot (uVrms)
+     - 44, 34
+     - 59, 26
+   * - Supply current at tt (mA)
+     - 3.46 (each level-shift chain 0.74)
+     - 3.79 (input chain 1.30, VCM replica 0.33)
+   * - fo's coefficients at tt's best code, -40 to 85 C and 3.0 to 3.6 V (transistors)
+     - -0.547 %/K, +49.1 %/V (make drift on commit ea4f268)
+     - -0.550 %/K, +49.2 %/V (make drift on commit 8b2656a)
+   * - INS against IN, worst flatness to 20 MHz (dB)
+     - 0.095, 0.105, 0.093, 0.179, 0.114
+     - 0.078, 0.070, 0.071, 0.1004, 0.082
+
+Where the common mode must sit
+------------------------------
+
+In a copy of the project both level shifts were replaced by behavioural sources (INS = IN + dx, VCM = VDD/2 +
+dx), so that the internal common mode could be set by hand. THD (dB) of the thd bench, with xm27 at 0.9 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, IN's offset
+     - Common mode (V) and THD (dB)
+   * - ss_hot, +50 mV
+     - 1.85: -46.0, 1.875: -44.9, 1.95: -38.7, 2.05: -34.4
+   * - ss_hot, -50 mV
+     - 1.75: -34.6, 1.85: -41.8, 1.875: -43.3
+   * - fs_hot, +50 mV and -50 mV
+     - 1.85: -47.3 and -42.9, 1.875: -46.4 and -43.1
+   * - sf_hot, +50 mV and -50 mV
+     - 1.75: -47.9 and -41.3, 1.875: -44.7 and -47.1
+   * - tt, +50 mV and -50 mV
+     - 1.98: -48.5 and -45.1
+   * - ss_cold, -50 mV
+     - 1.77: -39.3, 1.90: -39.9
+   * - ff_cold, -50 mV
+     - 1.70: -38.2, 2.07: -37.5, 2.30: -37.8
+
+At ss_hot the window for -38 dB at both offsets is about 1.82 to 1.93 V, and the old level shift put the common
+mode at 2.04 V there (D = VSG(p) - VGS(n) = 0.54 V). At sf_hot, where the PMOS is slow, it sat higher still.
+The hot corners want D near 0.37 V whatever the skew, tt about 0.33 V and the cold corners less. At ff_cold and
+ss_cold, IN 50 mV low costs THD at every common mode (Cold corners below VDD/2, below).
+
+A level shift of two NMOS overdrives
+------------------------------------
+
+kolgmc_inshift is now an NMOS follower (xmn) that drops IN by one VGS and a diode-connected NMOS (xmd) that
+lifts NS by another, both in one isolated p-well with the bulk on NS. The thresholds cancel, so D is the
+difference of the two overdrives. It follows 1/sqrt(mobility), which rises with temperature as the NMOS
+stack's needs do, and it no longer moves with the PMOS corner. On a deck of the chain alone (IN at VDD/2 through
+1 kOhm, 0.5 pF on OUT), D is 0.33, 0.40, 0.28, 0.25 and 0.41 V at tt, ss_hot, ss_cold, ff_cold and fs_hot.
+
+kolgmc_vcm's replica is the same chain at a quarter of the currents, driven from the divider, so INS - VCM
+is only mismatch. Its output reaches VCM through about 5 kOhm into 40 pF.
+
+The first replica had every device at a quarter of the input chain's width. With no mismatch, the trim bench
+then printed INS - VCM of -3.9, -5.8, -3.7, -2.1 and -5.1 mV at tt, ss_hot, ss_cold, ff_cold and fs_hot,
+because the narrower devices fall in other bins of the kit's models. Every device of the input chain is now
+four instances of the replica's unit, and on a deck of the two chains alone INS - VCM is within 11 nV at every
+corner.
+
+The first NMOS shift peaked IN
+------------------------------
+
+The first cut used a follower of w = 960 um, l = 2 um at 300 uA, a diode at 600 uA and a 900 uA sink of
+l = 2 um (w = 1080 um, which the kit's model bins reject above 1000 um, so it had to be split in two). The
+trim bench gave INS against IN a droop of 0.49 dB at 20 MHz at ff_cold (0.18 dB with the old chain). IN itself
+peaked by 0.68 dB at 20 MHz on the chain alone at ss_hot: the follower's large Cgs, against NS's lag behind a
+heavy load (the sink's drain and the p-well), gives IN a negative conductance. Shorter and smaller devices fix
+it: the follower at l = 1 um, the sink at l = 1 um, and each local diode at 200 uA, a third of the largest
+copy. With the sink small, a wider follower helps again (its gm against NS's load): at w = 640, 800 and
+960 um the trim bench's flatness at ff_cold was 0.106, 0.102 and 0.098 dB. At 960 um, INS against IN on the
+chain alone is within 0.15 dB at 20 MHz at every corner, against 0.20 dB with the old chain (ss_hot), and INS
+against the source rises by at most 0.05 dB.
+
+A short sink moved the follower's current
+-----------------------------------------
+
+With the sink at l = 0.5 um, THD at ss_cold with IN 50 mV low was -32.2 dB. The follower's current is the sink's
+900 uA less the diode's 600 uA, so the sink's output conductance, as NS swings, moves it three times as much
+in proportion, and the follower's VGS with it. At l = 1 um the same case gives -45.7 dB. The short sink also
+raised the input chain's noise share to 139 uVrms at ss_hot, most of it the flicker noise of the local NMOS
+diode that the sink copies 4.5 times.
+
+Cold corners below VDD/2
+------------------------
+
+At ff_cold, IN 50 mV low gives -37.5 to -38.2 dB at any common mode (table above), almost all HD2. B then sits
+79 mV below VCM, and G3's VCM-side devices carry up to four times their current at B's trough. That current
+runs through G3's mirror xm7 and xm8, whose VSD the cascode bias holds at about 1.65 of their Vdsat at rest.
+The triode device of the cascode bias (xm27) sets that ratio, and the lower common mode at the hot corners gave
+B room to spend on it. With the first cut of the new level shift:
+
+- xm27 at 0.9 um: -38.9 dB at ff_cold with IN 50 mV low, -45.7 dB at ss_hot with IN 50 mV high.
+- xm27 at 0.7 um: -39.8 and -39.4 dB.
+- xm27 at 0.8 um, kept: -39.3 and -42.4 dB.
+
+VCM's noise
+-----------
+
+The quarter-size replica doubled its devices' noise against the old full-size chain: VCM's share rose from
+17 to 64 uVrms at ss_hot. VCM carries no DC current, so the replica reaches it through a resistor into a
+capacitor, and the local NMOS diodes of both chains run at l = 2 um for their flicker noise.
+
+- Attempt 1: 50 kOhm into 20 pF. At ss_hot the total fell from 215 to 202 uVrms, with VCM's share at
+  22 uVrms and the input chain's at 70. But below the filter's corner VCM is a soft node, and G2's and
+  G3's V_S loops closed a second path through it (the quads' and followers' gates on VCM): their loop gain
+  rose to 413 near 220 kHz and its phase turned a whole way round there, so the vsloop bench read 413
+  degrees for them at most codes. The true margin at the crossing was 53.8 degrees (tt, code 17), while
+  the bench's worst figure came from another loop. With 20 kOhm the loop gain still peaked at 1640 near
+  300 kHz and with 10 kOhm at 430.
+- Attempt 2: a diode of l = 4 um gave 204 uVrms, because the mirror ratio across lengths lowered the
+  follower's current.
+- Attempt 3, kept: about 5 kOhm into 40 pF, a corner near 800 kHz; the loop gain of G2's V_S loop then
+  falls smoothly (a bump to 281 near 100 kHz) with 53.9 degrees at tt, code 17. The phase margin routine
+  now fails a loop whose phase turns past a whole way round below unity gain.
+Filtered bias lines
+-------------------
+
+kolgmc_bias now filters its NMOS and PMOS references, through about 50 kOhm into 20 pF each, ahead of the
+legs to the vcbuf, the two level shifts and the output buffer, every leg behind its own cascode, so no
+consumer's signal reaches a filtered node. The start-up chain of the wide-swing cascode bias stays on the
+unfiltered diodes. kolgmc_itune filters the gate of its NLS copy in the same way, which takes out the noise of
+the DAC, the vcbuf, M11 and the mirror's diode together; NLS itself stays a low-impedance diode node, and
+nothing was added inside the vcbuf's loop. The fixture's IBIAS comes from a cascoded PMOS mirror of an ideal
+10 uA reference, so the bench's bias carries a transistor source's noise.
+
+- The first fixture put the ideal reference on the mirror's diode node, not below the cascode's gate
+  resistor, so the cascode gate equalled the diode's and the reference device sat in triode (VSD 0.1 V). The
+  operating point showed it, and the reference moved below the resistor.
+- The 20 pF capacitors charge from 10 uA and from I11, so the bias settles in about 5 us after the supply ramp
+  instead of 2 us; at 12 us, when the main bench starts to measure, the filtered gates are within 2.5 mV.
+- With the filters' corners above 10 kHz, a filter's own noise in the band is its kT/C whatever the
+  resistor, and a corner below 10 kHz would need a time constant longer than the main bench's start-up.
+- The capacitors are MIM, not MOS, because the kit gives a fully-on nfet at VDS = 0 a negative thermal noise
+  in .noise.

@@ -20,8 +20,9 @@ column names what covers each case in this revision.
      - At ss_hot and 3.0 V, B at its trough pulls G3's level-shifted input below VSS when the common mode
        sits at VDD/2, so THD reaches -30 to -36 dB and V_S sits within 60 mV of VSS.
      - Blocks thd
-     - The internal common mode moves to VDD/2 + D through kolgmc_inshift (NMOS then PMOS follower, bulk to
-       source) on IN and on the VDD/2 reference. Lowest VX and V_S must stay at 0.15 V or more.
+     - The internal common mode moves to VDD/2 + D through kolgmc_inshift on IN and its replica on the VDD/2
+       reference (first an NMOS and a PMOS follower, since R14 an NMOS follower and an NMOS diode). Lowest VX
+       and V_S must stay at 0.15 V or more.
      - headroom bench at ss_hot and ss_cold; thd at every corner
    * - DR2
      - At ff_cold code 0 lands near 9.7 MHz, and a replica of M11's size at 5 to 20 uA puts V_R 0.26 to
@@ -178,35 +179,47 @@ column names what covers each case in this revision.
      - THD holds only with IN at the filter's own VDD/2: 50 mV above, ss_hot gives -37.45 dB; 50 mV below,
        ff_cold gives -37.3 dB.
      - Blocks thd for a real driver
-     - An internal common mode with room on both sides over the swing, and an input DC range in the
-       datasheet. Not built yet: open (signoff/pending, r14_input_dc_range).
-     - thd at VDD/2 at every corner (met); no row at VDD/2 +-50 mV yet
+     - kolgmc_inshift is an NMOS follower and a diode-connected NMOS in one p-well, so D is the difference
+       of two overdrives, with no threshold in it, and puts the common mode where the NMOS stack and G2's
+       output cascode both keep room (0.33 V at tt, 0.40 to 0.42 V hot). VCM comes from a quarter-size replica
+       of that chain. The cascode bias's triode device went from 0.9 to 0.8 um for G3's mirror at ff_cold.
+       The datasheet gives IN's DC range as VDD/2 +-50 mV (design notes, Common mode, bias noise and the
+       input's DC range).
+     - the project row thd_input_dc (IN at VDD/2 - 50 mV and + 50 mV) at every locked corner, -39.4 dB
+       (ff_cold, 50 mV low) or better, and thd at VDD/2, -41.0 dB or better; the headroom bench sweeps IN
+       over the thd bench's peak and the DC range together; the design review's aims of -42 and -40 dB are
+       missed at ff_cold (signoff/pending, r14_thd_aim)
    * - R15
      - THD at sf_hot is -34.1 dB, and under -38 dB at a second sf point.
      - Blocks thd at the sf corners
-     - As R14. Open (signoff/pending, corner_crossings).
-     - the crossing runs (make crossings)
+     - As R14: D no longer holds the PMOS threshold, so the common mode does not rise where the PMOS is slow.
+     - the crossing runs (make crossings, Crossing runs note): THD -47.3 dB at sf_hot and -42.6 dB or
+       better at every crossing
    * - R16
      - The bias and tuning chains make about 40 % of the output noise power (ss_hot: 256 uVrms in all), with
        a noiseless IBIAS in the bench.
      - Takes the noise row's margin
-     - A filtered reference inside kolgmc_bias, the bench's IBIAS given a real source's noise. Not built
-       yet: open (signoff/pending, r16_bias_noise).
-     - noise at every corner (met); the model bench prints the noise of the input, VCM and tuning chains
-       and of the output buffer beside each transconductor's
+     - kolgmc_bias filters its references ahead of the cascoded legs, kolgmc_itune filters its copy's gate,
+       VCM reaches the core through 5 kOhm into 40 pF, and the fixture's IBIAS is a cascoded PMOS mirror of a
+       10 uA reference, which the datasheet states as the assumed source. The noise bench prints each block's
+       share.
+     - noise at every corner with the transistor source, 154 to 201 uVrms, each block's share printed;
+       the aim of 200 uVrms is missed at fs_hot by 1.4 uVrms (signoff/pending, r16_noise_aim)
    * - R17
      - fo at a fixed code drifts by about -0.5 %/K, and the datasheet gave no coefficient.
      - A receiver that trims once loses fo as the die warms
      - The datasheet gives fo's temperature and supply coefficients at a fixed code and the condition for
        trimming again; a design lever comes after the specification is built.
-     - the drift record at code 17 over temperature (tt at 3.3 V, ss at 3.0 V with R and C high) and
-       supply (make records, model and transistors; Records note), whose coefficients the datasheet gives
+     - the drift record on transistors (make drift: tt's best code over -40 to 85 C and 3.0 to 3.6 V, Drift
+       note, -0.55 %/K and +49 %/V), whose coefficients the datasheet gives, and the model's record at code
+       17 (make records, on the core before its redraw)
    * - Lesser (drawn core)
      - xm19's comment, G's quad devices at 52.5 um2 against DR4's 60 um2, the dummy loads' level; no wire
        load on B's route to the output buffer; the main bench's code pins at full VDD during the supply
        ramp; this table's R10 row; the VCM chain's full current.
      - Minor
      - The R10 row names what ``.ci/run`` calls; xm19's comment is mended, G's quad devices are 73.5 um2
-       (seven slices) and the dummy loads sit at 0.64 VDD, near the common mode (2.10 V against 2.18 V at tt). The notes outside the core
-       are open (signoff/pending, drawn_core_notes).
-     - the core's netlist and layout script; the main bench
+       (seven slices) and the dummy loads sit at 0.64 VDD, near the common mode. kolgmc_top gives B's route
+       to the output buffer 20 fF, the fixture's code pins ramp with the supply, and the VCM chain is a
+       quarter-size replica of the input chain.
+     - the core's netlist and layout script; kolgmc_top; the main bench; idd at tt

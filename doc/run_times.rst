@@ -1,6 +1,12 @@
 Run times
 =========
 
+``signoff run signoff/kolgmc.toml`` on the tree of commit 8b2656a (the level shift of two NMOS overdrives and
+the quiet bias) took 43.4 minutes of wall time and 203 CPU-minutes on 8 cores, beside ``make crossings``,
+``make headroom``, ``make drift`` and ten thd runs of the earlier tree, so the wall time says little. The spec
+check took 2334 s and the faults check 270 s. The project row thd_input_dc adds ten thd runs (two offsets at
+each of the five corners) to the spec check. ``make drift`` took 2.7 minutes.
+
 ``.ci/run`` on a clean clone of commit 894e71b (the redrawn core; an empty HOME, the shared folder beside it)
 took 19.9 minutes of wall time and 130 CPU-minutes on 8 cores, and exited 0. The spec check of the whole filter
 took 940 s, with 30 mismatch samples of trim at each of tt, ss_hot and ff_cold (90 in all, against 40 before),

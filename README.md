@@ -15,8 +15,8 @@ with the capacitor array between the transconductors, and every filter bench sim
 
 ```
  T[4:0] --> dac --VCRAW--> vcbuf --VC--> itune --NLS--> follower sinks of G1, G2, G3
- IBIAS  --> bias --> one cascoded current leg each to vcbuf, both inshift chains and outbuf
- vcm (VDD/2) --> inshift --VCM (8 pF)--> V2 of G2 and G3
+ IBIAS  --> bias (filtered references) --> one cascoded current leg each to vcbuf, inshift, vcm and outbuf
+ vcm: VDD/2 divider --> quarter-size replica of inshift --5 kOhm--> VCM (40 pF) --> V2 of G2 and G3
 
  IN --1k--> inshift --INS--> G1 (V1 = INS, V2 = A) --OUTP--> A --+-- C1 to VSS
                                                                   +--> G2 (V1 = A, V2 = VCM) --OUTP--> B --+-- C2 to VSS
@@ -27,56 +27,63 @@ with the capacitor array between the transconductors, and every filter bench sim
 ## Results
 
 Each cell gives two figures. The first is from `signoff run signoff/kolgmc.toml` and `signoff run
-signoff/kolgmc_core.toml` on the tree of commit 776d7ed (`.ci/run` on a clean clone of 894e71b wrote the
-same values): the whole filter simulated with the redrawn core (G1, G2, G3, C1, C2) drawn and extracted by
-Magic, wiring and well junctions included, and every other block as schematic with its junction and wire-load
-estimates. The second, in brackets, is the core before its redraw,
-from `.ci/run` on a clean clone of commit 41c157c; the before figures of the V_S loop and of the 30 seeds at
-ss_hot and ff_cold come from the same benches run on a copy of commit 0cc8175 (design notes, Redrawn core).
-The two model rows come from the model bench of the same sign-off run.
+signoff/kolgmc_core.toml` on the tree of commit 8b2656a: the whole filter simulated with the core (G1, G2,
+G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, and every other block as
+schematic with its junction and wire-load estimates. The second, in brackets, is the design before the level
+shift and bias rework of the review's R14 to R16, from the sign-off run on the tree of commit 776d7ed; its
+THD with IN 50 mV off VDD/2 comes from the thd bench run on a copy of commit 4fc4785 (design notes, Common mode,
+bias noise and the input's DC range). The two model rows come from the model bench of the same sign-off run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| fo at the best code (MHz) | 9.7 to 10.3 | 9.96 (9.85) | 10.22 (10.02) | 10.04 (10.06) | 10.14 (10.11) | 10.21 (10.14) | met |
-| fo at code 0 (MHz) | 9.7 or less | 4.49 (4.38) | 2.48 (2.36) | 4.46 (4.12) | 9.23 (9.20) | 2.34 (2.21) | met |
-| fo at code 31 (MHz) | 10.3 or more | 18.80 (18.59) | 10.68 (10.42) | 20.13 (19.29) | 35.67 (35.64) | 10.73 (10.69) | met |
-| lowest Q over 32 codes | 0.6363 or more | 0.703 (0.702) | 0.696 (0.683) | 0.692 (0.691) | 0.700 (0.715) | 0.696 (0.684) | met |
-| highest Q over 32 codes | 0.7777 or less | 0.717 (0.706) | 0.704 (0.686) | 0.710 (0.695) | 0.733 (0.729) | 0.704 (0.688) | met |
-| Q over 30 mismatch seeds, every code | 0.6363 to 0.7777 | 0.697 to 0.764 (0.630 to 0.776) | 0.683 to 0.752 (0.611 to 0.761) | | 0.696 to 0.774 (0.661 to 0.791) | | met |
-| fo at the best code, 5 seeds each at ss_hot and ff_cold (MHz) | 9.7 to 10.3 | | 9.77 to 10.13 (9.90 to 10.11) | | 9.76 to 10.21 (9.79 to 10.14) | | met |
-| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -45.5 (-45.6) | -38.6 (-40.1) | -41.0 (-41.7) | -39.4 (-39.5) | -47.7 (-49.1) | met |
-| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 222 (239) | 237 (256) | 183 (198) | 195 (209) | 238 (256) | met |
-| supply current at 3.3 V (mA) | 4 or less | 3.46 (3.08) | | | | | met |
-| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.0 (95.0) | 103.4 (103.4) | 93.3 (93.4) | 95.1 (95.1) | met |
-| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 53.2 (47.6) | 54.3 (47.6) | 57.4 (47.9) | 52.4 (45.3) | 54.2 (46.6) | met |
-| V_S loop unity gain at the best code, slowest transconductor (MHz) | 100 or more (design review, DR7) | 56.8 (51.4) | 70.3 (66.3) | 57.7 (56.9) | 45.5 (40.1) | 68.4 (64.3) | below target, pending |
-| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 19.10 (19.26) | 18.42 (18.65) | 18.77 (18.65) | 19.28 (19.36) | 18.46 (18.51) | met |
-| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.713 (0.701) | 0.699 (0.685) | 0.705 (0.691) | 0.732 (0.724) | 0.701 (0.687) | met |
-| model fo against transistors (%) | 3 or less | 0.22 | 0.15 | 0.08 | 0.25 | 0.28 | met (model) |
-| project: model's Q | 0.6363 to 0.7777 | 0.705 | 0.695 | 0.700 | 0.720 | 0.694 | met (model) |
-| project: largest code step (%) | 5.5 or less | 4.93 (5.05) | 5.07 (5.19) | 5.25 (5.45) | 4.82 (4.86) | 5.23 (5.45) | met |
-| project: smallest code step (%) | 0.5 or more | 3.92 (3.24) | 4.31 (3.95) | 3.77 (3.14) | 2.75 (2.39) | 4.45 (4.58) | met |
-| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.095 (0.075) | 0.105 (0.117) | 0.093 (0.069) | 0.179 (0.137) | 0.114 (0.124) | missed, pending |
-| stretch: THD (dB) | -46 or less | -45.5 | -38.6 | -41.0 | -39.4 | -47.7 | missed at four corners |
-| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.49 to 18.80 | | | | | met |
+| fo at the best code (MHz) | 9.7 to 10.3 | 9.90 (9.96) | 10.23 (10.22) | 10.01 (10.04) | 10.05 (10.14) | 10.14 (10.21) | met |
+| fo at code 0 (MHz) | 9.7 or less | 4.45 (4.49) | 2.46 (2.48) | 4.43 (4.46) | 9.14 (9.23) | 2.31 (2.34) | met |
+| fo at code 31 (MHz) | 10.3 or more | 19.07 (18.80) | 10.72 (10.68) | 20.84 (20.13) | 37.26 (35.67) | 10.66 (10.73) | met |
+| lowest Q over 32 codes | 0.6363 or more | 0.703 (0.703) | 0.693 (0.696) | 0.697 (0.692) | 0.710 (0.700) | 0.692 (0.696) | met |
+| highest Q over 32 codes | 0.7777 or less | 0.711 (0.717) | 0.698 (0.704) | 0.714 (0.710) | 0.727 (0.733) | 0.698 (0.704) | met |
+| Q over 30 mismatch seeds, every code | 0.6363 to 0.7777 | 0.674 to 0.750 (0.697 to 0.764) | 0.658 to 0.738 (0.683 to 0.752) | | 0.696 to 0.763 (0.696 to 0.774) | | met |
+| fo at the best code, 5 seeds each at ss_hot and ff_cold (MHz) | 9.7 to 10.3 | | 9.79 to 10.18 (9.77 to 10.13) | | 9.89 to 10.14 (9.76 to 10.21) | | met |
+| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -48.2 (-45.5) | -44.8 (-38.6) | -45.9 (-41.0) | -41.0 (-39.4) | -47.7 (-47.7) | met |
+| project: THD with IN at VDD/2 - 50 mV, + 50 mV (dB) | -38 or less | -46.6, -49.2 (-44.5, -46.3) | -48.0, -40.3 (-45.3, -35.1) | -43.4, -47.9 (-40.0, -41.7) | -39.4, -42.5 (-37.9, -40.7) | -48.6, -42.9 (-44.9, -45.9) | met |
+| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 186 (222) | 198 (237) | 154 (183) | 166 (195) | 201 (238) | met |
+| supply current at 3.3 V (mA) | 4 or less | 3.79 (3.46) | | | | | met |
+| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.3 (95.0) | 103.7 (103.4) | 93.4 (93.3) | 95.1 (95.1) | met |
+| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 53.8 (53.2) | 54.8 (54.3) | 57.9 (57.4) | 53.2 (52.4) | 54.6 (54.2) | met |
+| V_S loop unity gain at the best code, slowest transconductor (MHz) | 100 or more (design review, DR7) | 56.2 (56.8) | 69.4 (70.3) | 57.2 (57.7) | 45.1 (45.5) | 68.9 (68.4) | below target, pending |
+| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 18.92 (19.10) | 18.05 (18.42) | 18.60 (18.77) | 19.23 (19.28) | 18.17 (18.46) | met |
+| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.713 (0.713) | 0.699 (0.699) | 0.705 (0.705) | 0.732 (0.732) | 0.701 (0.701) | met |
+| model fo against transistors (%) | 3 or less | 0.00 | 0.15 | 0.06 | 0.56 | 0.25 | met (model) |
+| project: model's Q | 0.6363 to 0.7777 | 0.702 | 0.692 | 0.696 | 0.715 | 0.691 | met (model) |
+| project: largest code step (%) | 5.5 or less | 4.98 (4.93) | 5.09 (5.07) | 5.30 (5.25) | 4.87 (4.82) | 5.26 (5.23) | met |
+| project: smallest code step (%) | 0.5 or more | 4.60 (3.92) | 4.35 (4.31) | 4.66 (3.77) | 4.38 (2.75) | 4.49 (4.45) | met |
+| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.078 (0.095) | 0.070 (0.105) | 0.071 (0.093) | 0.1004 (0.179) | 0.082 (0.114) | missed at ff_cold, pending |
+| stretch: THD (dB) | -46 or less | -48.2 | -44.8 | -45.9 | -41.0 | -47.7 | missed at three corners |
+| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.45 to 19.07 | | | | | met |
 
-C1 and C2 are now twelve equal MIM units each, and Q is set by the 11:7 slice ratio with a 171 fF trim on B.
-The ratio that centres Q against the transconductors' excess phase raises the DC gain from 2.9 to 3.9 dB, so
-B swings 12 % more; wider output cascodes keep THD inside its row, with 0.6 dB to spare at ss_hot (design
-notes, Redrawn core). Each quad sits in a p-well drawn tight around its two rows, which took V_S from 760 to
-441 fF (G2, G3) and from 1068 to 706 fF (G1). G1's followers, copies, tails, pairs and loop mirror run at
-twice G's size, and all three mismatch runs of 30 seeds (tt, ss_hot, ff_cold) hold Q inside its limits. The
-drawn core is 712 by 229 um (162,780 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and
-an LVS match. The three planted faults are caught: a vcbuf Miller capacitor drawn as one unit (vcbuf_pm), G1
-typed out and drawn with seven slices in place of eleven (the model's Q, model_q), and an unconnected row of
-capacitor units in the layout script (LVS).
+The input level shift is an NMOS follower and a diode-connected NMOS in one p-well, so the shift D is the
+difference of two overdrives with no threshold in it. It rises with temperature, as the NMOS stack's needs
+do, and no longer rises where the PMOS is slow, which put the common mode too high at ss_hot and sf_hot. The
+common mode now sits 0.25 to 0.41 V above VDD/2, and THD holds -38 dB with IN's DC level anywhere within
+50 mV of VDD/2 at every corner (the project row thd_input_dc), and at every crossing run. VCM comes from a
+quarter-size replica of that chain, built of the same unit devices, so INS - VCM is within 0.3 mV with no
+mismatch (sigma 4.1 mV over 90 seeds). The bias block and the tuning mirror filter their reference gates
+behind cascodes, and the benches' IBIAS comes from a transistor mirror with its noise; the noise falls from
+183 to 238 to 154 to 201 uVrms, and the supply current rises to 3.79 mA, because the input chain runs at
+1.3 mA against the VCM replica's 0.33 mA. The cascode bias's triode device went from 0.9 to 0.8 um for G3's
+mirror at ff_cold, where THD with IN 50 mV low is the tightest point (-39.4 dB). The drawn core is 712 by
+229 um (162,780 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match. The three planted faults
+are caught: a vcbuf Miller capacitor drawn as one unit (vcbuf_pm), G1 typed out and drawn with seven slices in
+place of eleven (the model's Q, model_q), and an unconnected row of capacitor units in the layout script
+(LVS).
 
 The behavioural model (kolgmc/model.py) writes the biquad's node equations with G1, G2, G3, each node's
 conductance and capacitance and each transconductor's excess phase, all from the model bench's block
 simulations of the extracted core and of the blocks around it at the same corner and code. The two model rows
-above come from the model bench in the same sign-off run. The longer records (THD against amplitude and
-frequency, fo and Q over temperature and supply at a fixed code, 100 mismatch seeds) in doc/records.rst were
-made on the core before its redraw (commit 0822a5d) and have not been run on the redrawn core.
+above come from the model bench in the same sign-off run. fo's drift at a fixed code is recorded on
+transistors by `make drift` (doc/drift.rst): -0.55 %/K and +49 %/V at tt's best code. The longer records
+(THD against amplitude and frequency, fo and Q over temperature and supply from the model, 100 mismatch
+seeds) in doc/records.rst were made on the core before its redraw (commit 0822a5d) and have not been run
+since.
 
 ![layout](doc/layout.png)
 
@@ -89,8 +96,8 @@ drawn core SIGNOFF PASS.
 | port | level |
 |---|---|
 | VDD, VSS | 3.0 to 3.6 V |
-| IN | VDD/2 plus signal, through 1 kOhm |
-| IBIAS | 10 uA into the pin, which sits about 1.0 V above VSS |
+| IN | VDD/2 within +-50 mV, plus signal, through 1 kOhm |
+| IBIAS | 10 uA into the pin, which sits about 1.0 V above VSS, from a PMOS mirror (the benches use a cascoded one) |
 | T0 to T4 | 0 or VDD, static; T4 is the MSB, code 0 is the lowest fo |
 | OUT | about 0.9 V DC at 3.3 V plus signal, into 500 Ohm and 1 pF |
 
