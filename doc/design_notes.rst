@@ -735,6 +735,80 @@ source.
      - 0.095, 0.105, 0.093, 0.179, 0.114
      - 0.078, 0.070, 0.071, 0.1004, 0.082
 
+Output noise by block, 10 kHz to 20 MHz (uVrms), before and after, each from the noise bench's shares. The
+runs before are of commit 4fc4785 with the noise bench's shares added and a noiseless IBIAS; those after are
+the sign-off run of commit 8b2656a with the transistor bias source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - fs_hot
+   * - total
+     - 222, 186
+     - 237, 198
+     - 183, 154
+     - 195, 166
+     - 238, 201
+   * - biquad (G1, G2, G3)
+     - 165, 165
+     - 173, 173
+     - 135, 136
+     - 148, 149
+     - 174, 174
+   * - kolgmc_bias
+     - 104, 37
+     - 111, 40
+     - 89, 30
+     - 92, 34
+     - 111, 38
+   * - kolgmc_dac
+     - 38, 1
+     - 45, 2
+     - 33, 1
+     - 27, 1
+     - 45, 2
+   * - kolgmc_vcbuf
+     - 58, 2
+     - 68, 2
+     - 44, 1
+     - 44, 2
+     - 67, 2
+   * - kolgmc_itune
+     - 47, 34
+     - 50, 38
+     - 38, 28
+     - 41, 29
+     - 49, 38
+   * - input level shift (kolgmc_inshift)
+     - 39, 51
+     - 44, 59
+     - 31, 45
+     - 32, 41
+     - 46, 67
+   * - VCM chain (kolgmc_vcm, and the second kolgmc_inshift before)
+     - 31, 25
+     - 34, 26
+     - 25, 22
+     - 28, 23
+     - 34, 27
+   * - kolgmc_outbuf
+     - 34, 34
+     - 38, 38
+     - 28, 28
+     - 29, 29
+     - 39, 39
+   * - bias source and 1 kOhm (fixture)
+     - 20, 22
+     - 22, 23
+     - 18, 19
+     - 18, 20
+     - 22, 23
+
 Where the common mode must sit
 ------------------------------
 
