@@ -36,7 +36,7 @@ Ports and pin levels
    * - T0 to T4
      - 0 or VDD, static; T4 is the MSB, code 0 gives the lowest fo
    * - OUT
-     - about 0.9 V DC at 3.3 V plus signal, into 500 Ohm in series with 1 pF
+     - about 1.1 V DC at 3.3 V (0.8 to 1.0 V at 3.0 V) plus signal, into 500 Ohm in series with 1 pF
 
 Operating conditions
 --------------------

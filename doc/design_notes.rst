@@ -843,8 +843,8 @@ ss_cold, IN 50 mV low costs THD at every common mode (Cold corners below VDD/2, 
 A level shift of two NMOS overdrives
 ------------------------------------
 
-kolgmc_inshift is now an NMOS follower (xmn) that drops IN by one VGS and a diode-connected NMOS (xmd) that
-lifts NS by another, both in one isolated p-well with the bulk on NS. The thresholds cancel, so D is the
+kolgmc_inshift is now an NMOS follower (xmfa to xmfd) that drops IN by one VGS and a diode-connected NMOS
+(xmda to xmdd) that lifts NS by another, both in one isolated p-well with the bulk on NS. The thresholds cancel, so D is the
 difference of the two overdrives. It follows 1/sqrt(mobility), which rises with temperature as the NMOS
 stack's needs do, and it no longer moves with the PMOS corner. On a deck of the chain alone (IN at VDD/2 through
 1 kOhm, 0.5 pF on OUT), D is 0.33, 0.40, 0.28, 0.25 and 0.41 V at tt, ss_hot, ss_cold, ff_cold and fs_hot.
@@ -868,7 +868,8 @@ peaked by 0.68 dB at 20 MHz on the chain alone at ss_hot: the follower's large C
 heavy load (the sink's drain and the p-well), gives IN a negative conductance. Shorter and smaller devices fix
 it: the follower at l = 1 um, the sink at l = 1 um, and each local diode at 200 uA, a third of the largest
 copy. With the sink small, a wider follower helps again (its gm against NS's load): at w = 640, 800 and
-960 um the trim bench's flatness at ff_cold was 0.106, 0.102 and 0.098 dB. At 960 um, INS against IN on the
+960 um the trim bench's flatness at ff_cold was 0.106, 0.102 and 0.098 dB with VCM's first filter (VCM's
+noise, below), and 0.1004 dB in the sign-off run with the one kept. At 960 um, INS against IN on the
 chain alone is within 0.15 dB at 20 MHz at every corner, against 0.20 dB with the old chain (ss_hot), and INS
 against the source rises by at most 0.05 dB.
 

@@ -61,20 +61,20 @@ bias noise and the input's DC range). The two model rows come from the model ben
 | stretch: span at tt (MHz) | 7 or less and 14 or more | 4.45 to 19.07 | | | | | met |
 
 The input level shift is an NMOS follower and a diode-connected NMOS in one p-well, so the shift D is the
-difference of two overdrives with no threshold in it. It rises with temperature, as the NMOS stack's needs
-do, and no longer rises where the PMOS is slow, which put the common mode too high at ss_hot and sf_hot. The
-common mode now sits 0.25 to 0.41 V above VDD/2, and THD holds -38 dB with IN's DC level anywhere within
-50 mV of VDD/2 at every corner (the project row thd_input_dc), and at every crossing run. VCM comes from a
+difference of two overdrives with no threshold in it. It rises with temperature, as the NMOS stack's needs do,
+and no longer rises where the PMOS is slow, which put the common mode too high at ss_hot and sf_hot. The
+common mode now sits 0.25 to 0.41 V above VDD/2, and THD holds -38 dB with IN's DC level anywhere within 50 mV
+of VDD/2 at every corner (the project row thd_input_dc), and at VDD/2 at every crossing run. VCM comes from a
 quarter-size replica of that chain, built of the same unit devices, so INS - VCM is within 0.3 mV with no
 mismatch (sigma 4.1 mV over 90 seeds). The bias block and the tuning mirror filter their reference gates
-behind cascodes, and the benches' IBIAS comes from a transistor mirror with its noise; the noise falls from
-183 to 238 to 154 to 201 uVrms, and the supply current rises to 3.79 mA, because the input chain runs at
-1.3 mA against the VCM replica's 0.33 mA. The cascode bias's triode device went from 0.9 to 0.8 um for G3's
-mirror at ff_cold, where THD with IN 50 mV low is the tightest point (-39.4 dB). The drawn core is 712 by
-229 um (162,780 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match. The three planted faults
-are caught: a vcbuf Miller capacitor drawn as one unit (vcbuf_pm), G1 typed out and drawn with seven slices in
-place of eleven (the model's Q, model_q), and an unconnected row of capacitor units in the layout script
-(LVS).
+behind cascodes, and the benches' IBIAS comes from a transistor mirror with its noise. The output noise is 154
+to 201 uVrms, against 183 to 238 uVrms before with a noiseless IBIAS. The supply current rises to 3.79 mA: the
+input chain runs at 1.3 mA, and the VCM replica at 0.33 mA against the old chain's 0.74 mA. The cascode bias's
+triode device went from 0.9 to 0.8 um for G3's mirror at ff_cold, where THD with IN 50 mV low is the tightest
+point (-39.4 dB). The drawn core is 712 by 229 um (162,780 um2), with zero DRC errors in Magic's rules and the
+kit's KLayout deck and an LVS match. The three planted faults are caught: a vcbuf Miller capacitor drawn as
+one unit (vcbuf_pm), G1 typed out and drawn with seven slices in place of eleven (the model's Q, model_q), and
+an unconnected row of capacitor units in the layout script (LVS).
 
 The behavioural model (kolgmc/model.py) writes the biquad's node equations with G1, G2, G3, each node's
 conductance and capacitance and each transconductor's excess phase, all from the model bench's block
@@ -99,7 +99,7 @@ drawn core SIGNOFF PASS.
 | IN | VDD/2 within +-50 mV, plus signal, through 1 kOhm |
 | IBIAS | 10 uA into the pin, which sits about 1.0 V above VSS, from a PMOS mirror (the benches use a cascoded one) |
 | T0 to T4 | 0 or VDD, static; T4 is the MSB, code 0 is the lowest fo |
-| OUT | about 0.9 V DC at 3.3 V plus signal, into 500 Ohm and 1 pF |
+| OUT | about 1.1 V DC at 3.3 V (0.8 to 1.0 V at 3.0 V) plus signal, into 500 Ohm and 1 pF |
 
 ## Running it
 
