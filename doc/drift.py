@@ -1,6 +1,4 @@
 import argparse
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,46 +8,20 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kolgmc.measure import MeasureError, drift_coefficient, retrim_distance  # noqa: E402
+from records import commit, figures, table  # noqa: E402
 
 RUNS = Path("build/drift")
 OUT = Path("doc")
 CORNER = "tt"
 WINDOW_PCT = 3.0
 STEP_LIMIT_PCT = 5.5  # the project's trim_step_max row
+FOLDERS = ("spice", "layout", "benches", "kolgmc", "records")  # what the record depends on
 SWEEPS = {
     "temp": {"name": "Temperature", "label": "Temperature (C)", "held": "3.3 V", "reference": 27.0,
              "half_width": 25.0, "form": "{:g}", "span": "{} to {} C", "unit": "%/K", "distance": ("K", 1.0)},
     "vdd": {"name": "Supply", "label": "VDD (V)", "held": "27 C", "reference": 3.3,
             "half_width": 0.15, "form": "{:.2f}", "span": "{} to {} V", "unit": "%/V", "distance": ("mV", 1000.0)},
 }
-
-
-def figures(folder):
-    """The 'name = value' lines that the bench printed in FOLDER's command.log, or the reason there are none."""
-    log = folder / "command.log"
-    if not log.is_file():
-        return None, f"no run in {folder}"
-    text = log.read_text(errors="replace")
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
-    if not found:
-        tail = text.strip().splitlines()[-1:] or ["an empty log"]
-        return None, f"the bench printed no figures ({tail[0][:120]})"
-    return {name: float(value) for name, value in found.items()}, None
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "layout", "benches", "kolgmc", "records"],
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "") if done.returncode == 0 else "unknown"
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def search():
@@ -95,14 +67,14 @@ def write(temperatures, supplies):
     reference, reason = search()
     lines = ["Drift", "=====", ""]
     if reference is None:
-        lines += [f"Written by doc/drift.py on commit {commit()}. The search at tt left no code, so nothing was "
+        lines += [f"Written by doc/drift.py on commit {commit(FOLDERS)}. The search at tt left no code, so nothing was "
                   f"swept: {reason}."]
         (OUT / "drift.rst").write_text("\n".join(lines) + "\n")
         return False
     code = int(reference["best_code"])
     fo_reference = reference["fo_mhz"]
     steps = [reference[name] for name in ("step_below_pct", "step_above_pct") if name in reference]
-    made = commit()
+    made = commit(FOLDERS)
     lines += [f"Written by doc/drift.py from the runs of ``make drift`` in build/drift, on commit {made}. Every "
               "figure comes from transistors: the whole filter with the core drawn and extracted, and the other "
               f"blocks on their schematics, on the tt process with R and C typical. The code is {code}, tt's best "

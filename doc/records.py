@@ -31,17 +31,19 @@ def figures(folder):
     log = folder / "command.log"
     if not log.is_file():
         return None, f"no run in {folder}"
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace")))
+    text = log.read_text(errors="replace")
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
     if not found:
-        tail = log.read_text(errors="replace").strip().splitlines()[-1:] or ["an empty log"]
+        tail = text.strip().splitlines()[-1:] or ["an empty log"]
         return None, f"the bench printed no figures ({tail[0][:120]})"
     return {name: float(value) for name, value in found.items()}, None
 
 
-def commit():
+def commit(folders=("spice", "layout", "benches", "kolgmc")):
+    """HEAD's short hash, and whether the circuit or bench folders differ from it."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "layout", "benches", "kolgmc"],
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *folders], capture_output=True,
+                           text=True).stdout.strip()
     return done.stdout.strip() + (" with uncommitted changes" if dirty else "") if done.returncode == 0 else "unknown"
 
 
@@ -282,4 +284,5 @@ def main():
     (OUT / "records.rst").write_text("\n".join(lines).rstrip() + "\n")
 
 
-main()
+if __name__ == "__main__":
+    main()
