@@ -1,17 +1,5 @@
-import os
-
 from kolgmc import spice
-from kolgmc.measure import MeasureError, f3db, fit_lowpass2, print_figures, read_ac
-
-
-def fixed_code(text):
-    try:
-        value = float(text)
-    except ValueError:
-        value = float("nan")
-    if not value.is_integer() or int(value) not in spice.CODES:
-        raise MeasureError(f"drift: fixed_code {text} is no code")
-    return int(value)
+from kolgmc.measure import f3db, fit_lowpass2, print_figures, read_ac
 
 
 def response_figures(freq, h):
@@ -39,11 +27,10 @@ def search():
 # ONE AC RUN AT THE FIXED CODE
 
 def measure():
-    text = os.environ.get("SIGNOFF_FIXED_CODE")
-    if text is None:
+    code = spice.fixed_code()
+    if code is None:
         print_figures(search())
         return
-    code = fixed_code(text)
     freq, h = spice.code_responses("fixed", [code])[code]
     print_figures({"code": code} | response_figures(freq, h))
 

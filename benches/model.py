@@ -30,12 +30,9 @@ def same_grid(first, second):
 
 def chosen_code():
     """The best code, or the code that a record fixes with the parameter fixed_code."""
-    fixed = os.environ.get("SIGNOFF_FIXED_CODE")
-    if fixed is None:
+    code = spice.fixed_code()
+    if code is None:
         return spice.search_best()[0]
-    code = int(float(fixed))
-    if code not in spice.CODES:
-        raise MeasureError(f"model: fixed_code {fixed} is no code")
     spice.code_responses("fixed", [code])
     return code
 

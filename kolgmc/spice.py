@@ -64,6 +64,20 @@ def input_offset():
         raise SimulationError(f"SIGNOFF_OFFSET = {value!r} is not a number") from None
 
 
+def fixed_code():
+    """The code that a record fixes with the parameter fixed_code, or None without it."""
+    text = os.environ.get("SIGNOFF_FIXED_CODE")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not value.is_integer() or int(value) not in CODES:
+        raise MeasureError(f"fixed_code {text} is no code")
+    return int(value)
+
+
 def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture=FIXTURE, guess=True):
     """Run benches/DECK (or the control text BODY) with the header, the cells and the upper levels, in the run
     folder. A deck around the fixture starts its operating points from the nets' levels at the middle code

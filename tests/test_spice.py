@@ -10,8 +10,8 @@ if str(ROOT) not in sys.path:
 import numpy as np
 
 from kolgmc.measure import MeasureError
-from kolgmc.spice import (SimulationError, from_rest, guess_levels, loop_gain_closed, spice_number,
-                          wiring_capacitance)
+from kolgmc.spice import (SimulationError, fixed_code, from_rest, guess_levels, loop_gain_closed,
+                          spice_number, wiring_capacitance)
 
 # The shape of ngspice's 'print all' after an op, cut to a few lines of each kind
 PRINTED = """\
@@ -130,3 +130,17 @@ def test_wiring_capacitance_refuses_missing_values_and_cells():
         wiring_capacitance(["A"], "\n".join(l for l in EXTRACTED.splitlines() if not l.startswith("C")))
     with pytest.raises(SimulationError, match="no subcircuit"):
         wiring_capacitance(["A"], EXTRACTED.replace("kolgmc_biquad", "other"))
+
+
+# FIXED CODE OF A RECORD
+
+def test_fixed_code(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FIXED_CODE", raising=False)
+    assert fixed_code() is None
+    for text, code in (("17", 17), ("17.0", 17), ("0", 0), ("31", 31)):
+        monkeypatch.setenv("SIGNOFF_FIXED_CODE", text)
+        assert fixed_code() == code
+    for text in ("17.5", "32", "-1", "seventeen", "nan", ""):
+        monkeypatch.setenv("SIGNOFF_FIXED_CODE", text)
+        with pytest.raises(MeasureError, match="is no code"):
+            fixed_code()
