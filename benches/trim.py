@@ -7,7 +7,10 @@ from kolgmc.measure import (MeasureError, code_steps, f3db, fit_lowpass2, flatne
 
 def measure():
     responses = spice.code_responses("trim")
-    levels = spice.printed((spice.folder() / "trim.log").read_text(errors="replace"), ["xtop.ins", "xtop.vcm"])
+    # INS - VCM at VDD/2 from the operating point that the runs start from
+    levels = spice.guess_levels((spice.folder() / "guess.log").read_text(errors="replace"))
+    if missing := {"xtop.ins", "xtop.vcm"} - levels.keys():
+        raise MeasureError(f"trim: the operating point run printed no {', '.join(sorted(missing))}")
     best, fo = spice.best_code(responses)
     q, q_biquad, flat_out, flat_ins = {}, {}, {}, {}
     for code, (freq, out) in responses.items():

@@ -3,10 +3,6 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-print v(xtop.ins)
-print v(xtop.vcm)
-destroy all
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let vd = @vsup[dc]
   alter vt0 dc = vd*($code - 2*floor($code/2))
