@@ -4,6 +4,8 @@ import math
 import os
 import sys
 
+from taptree import TAPS, mos, selector
+
 # TAP PLACEMENT
 # fo in MHz against the tap ratio (a fraction of VDD - V_R) at each corner, from the trim bench on a probe
 # string with ratios PROBE_LOW (PROBE_HIGH / PROBE_LOW)^(k/31) (make probe). Each curve stops at the last
@@ -29,8 +31,6 @@ WINDOW_MHZ = (9.7, 10.3)
 
 STRING_OHMS = 720e3  # V_R to VDD at 325 Ohm/sq, 4.7 uA at ff_cold
 
-TAPS = 32
-BITS = 5
 RES_WIDTH = 1.41
 MAX_LENGTH = 200.0
 REPLICA_UNITS = 10  # M11 units; the string current then sits near the VT current density
@@ -44,14 +44,6 @@ HEAD_OHMS = HEAD_SHEET / (BODY_WIDTH + 0.1558)
 LENGTH_GAIN = 0.247
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "kolgmc_dac.spice")
-
-
-def mos(name, drain, gate, source, bulk, kind, width, length):
-    area = 0.6 * width
-    perimeter = 2 * (width + 0.6)
-    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_g5v0d10v5 "
-            f"w={width:g} l={length:g} ad={area:.4g} as={area:.4g} "
-            f"pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def probe_ratio(k):
@@ -157,29 +149,7 @@ def build(ratio):
         low = f"tap{k}"
     lines += segment("rtop", low, "VDD", (1 - previous) * STRING_OHMS)
 
-    lines += ["", "* bit inverters, minimum size because the T pins are static"]
-    for bit in range(BITS):
-        lines.append(mos(f"xinv{bit}_n", f"t{bit}_bar", f"T{bit}", "VSS", "VSS", "nfet", 1, 0.5))
-        lines.append(mos(f"xinv{bit}_p", f"t{bit}_bar", f"T{bit}", "VDD", "VDD", "pfet", 2, 0.5))
-
-    lines += [
-        "",
-        "* tap tree, level n picks by Tn",
-        "* The tree carries no DC current, so small gates are enough even where both",
-        "* halves are only weakly on (top tap at 3.0 V and ss_cold).",
-    ]
-    for level in range(BITS):
-        inputs = TAPS >> level
-        for index in range(inputs):
-            source = f"tap{index}" if level == 0 else f"mux_l{level - 1}_{index}"
-            output = "VCRAW" if level == BITS - 1 else f"mux_l{level}_{index // 2}"
-            if index % 2:
-                on_high, on_low = f"T{level}", f"t{level}_bar"
-            else:
-                on_high, on_low = f"t{level}_bar", f"T{level}"
-            name = f"xtg_l{level}_{index}"
-            lines.append(mos(f"{name}_n", output, on_high, source, "VSS", "nfet", 1, 0.5))
-            lines.append(mos(f"{name}_p", output, on_low, source, "VDD", "pfet", 1, 0.5))
+    lines += selector("VCRAW")
 
     lines += ["", ".ends kolgmc_dac", ""]
     return "\n".join(lines)
