@@ -24,7 +24,9 @@ test: $(VENV)/ready netlists
 netlists: $(VENV)/ready
 	$(PYTHON) spice/gen_bota.py
 	$(PYTHON) spice/gen_dac.py
-	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_dac.spice
+	$(PYTHON) spice/gen_track.py
+	git diff --exit-code -- spice/kolgmc_bota.spice spice/kolgmc_bota1.spice spice/kolgmc_botam.spice spice/kolgmc_dac.spice \
+	  spice/kolgmc_trackref.spice
 
 headroom: $(VENV)/ready netlists layout
 	signoff sim $(CONFIG) headroom --corner tt,ss_hot,ss_cold,ff_cold,fs_hot --samples 0 --out build/signoff/headroom

@@ -1,5 +1,5 @@
 * TESTBENCH AROUND KOLGMC_TOP
-.param code=15 offset=0 tone1=0 freq1=1meg tone2=0 freq2=30meg delay=0 vstart={vdd} ramp=1n
+.param code=15 track=0 offset=0 tone1=0 freq1=1meg tone2=0 freq2=30meg delay=0 vstart={vdd} ramp=1n
 vsup VDD 0 dc {vdd} pwl(0 {vstart} {ramp} {vdd})
 vsig SIG 0 dc {vdd/2 + offset} ac 1 sin({vdd/2 + offset} {tone1} {freq1} {delay})
 vsig2 SRC SIG dc 0 sin(0 {tone2} {freq2} {delay})
@@ -27,7 +27,11 @@ rt2 TS2 T2 1k
 rt3 TS3 T3 1k
 rt4 TS4 T4 1k
 
+* MODE PIN
+vtrack TRS 0 dc {vdd*track} pwl(0 {vstart*track} {ramp} {vdd*track})
+rtrack TRS TRACK 1k
+
 * DUT AND ADC LOAD
-xtop VDD 0 IN IBIAS T0 T1 T2 T3 T4 OUT kolgmc_top
+xtop VDD 0 IN IBIAS T0 T1 T2 T3 T4 TRACK OUT kolgmc_top
 rload OUT OUTL 500
 cload OUTL 0 1p

@@ -52,16 +52,27 @@ def from_rest(body):
     return re.search(r"(?im)^\s*\.?tran\b[^\n]*\buic\b", body) is not None
 
 
-def input_offset():
-    """IN's DC offset from VDD/2 in volts, from the parameter offset that a row's at sets (0 without it). The
-    header's .param comes before the fixture's default, so the run repeats it last."""
+def fixture_params():
+    """The fixture's parameters that a row's at sets: offset (IN's DC offset from VDD/2 in volts) and track
+    (the TRACK pin, 0 or 1). The header's .param comes before the fixture's defaults, so the run repeats
+    them last."""
+    params = {}
     value = os.environ.get("SIGNOFF_OFFSET")
-    if value is None:
-        return {}
-    try:
-        return {"offset": spice_number(value)}
-    except SimulationError:
-        raise SimulationError(f"SIGNOFF_OFFSET = {value!r} is not a number") from None
+    if value is not None:
+        try:
+            params["offset"] = spice_number(value)
+        except SimulationError:
+            raise SimulationError(f"SIGNOFF_OFFSET = {value!r} is not a number") from None
+    value = os.environ.get("SIGNOFF_TRACK")
+    if value is not None:
+        try:
+            level = float(value)
+        except ValueError:
+            level = math.nan
+        if level not in (0.0, 1.0):
+            raise SimulationError(f"SIGNOFF_TRACK = {value!r} is neither 0 nor 1")
+        params["track"] = int(level)
+    return params
 
 
 def fixed_code():
@@ -94,7 +105,7 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
     lines += [f'.include "{fixture}"'] if fixture else []
     lines += [f'.include "{operating_guess()}"'] if fixture and guess and not from_rest(body) else []
     lines.append(body)
-    lines += [f".param {key}={value}" for key, value in (input_offset() | (params or {})).items()]
+    lines += [f".param {key}={value}" for key, value in (fixture_params() | (params or {})).items()]
     path = where / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
     log = where / f"{name}.log"
@@ -111,11 +122,11 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
 # Newton's method finds the whole filter's operating point directly from the levels of the middle code,
 # where from its own starting point it needs gmin or source stepping at every code, which took ten times as
 # long as the AC run itself. The guess holds every net of kolgmc_top and its blocks, and the fixture's bias
-# and output nets, but not the DAC's inner nets: they follow the code's switches, and with them Newton's
+# and output nets, but not the inner nets of the DAC's and the tracking loop's tap trees: they follow the code's switches, and with them Newton's
 # method failed again at most codes.
 GUESS_CODE = 15
 GUESS_FIXTURE_NETS = ("ibias", "out")
-SWITCHED = "xtop.xdac."
+SWITCHED = ("xtop.xdac.", "xtop.xtrack.xref.")
 
 
 def guess_levels(log):
@@ -159,28 +170,41 @@ def loop_body(deck, variable, values):
     return body
 
 
-def code_responses(name="search", codes=CODES):
+def code_responses(name="search", codes=CODES, params=None):
     """Run the AC deck over the given codes and read back (freq, h) per code."""
-    run(None, name, body=loop_body("trim.sp", "code", codes))
+    run(None, name, params, body=loop_body("trim.sp", "code", codes))
     return {code: read_ac(folder() / f"ac_{code}.txt") for code in codes}
 
 
-COARSE = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-
-
-def search_best():
-    """The best code from the coarse codes and then every code of the bracket around 10 MHz. fo rises with
-    the code (the trim bench's step rows hold that), so the nearest code lies in that bracket."""
-    coarse = {code: f3db(*response) for code, response in code_responses("search", COARSE).items()}
-    above = [code for code in COARSE if coarse[code] >= FO_TARGET]
-    high = above[0] if above else COARSE[-1]
-    low = max([code for code in COARSE if code < high], default=high)
-    inner = [code for code in range(low + 1, high)]
-    fo = dict(coarse)
-    if inner:
-        fo |= {code: f3db(*response) for code, response in code_responses("bracket", inner).items()}
+def nearest(measure):
+    """The code whose fo lies nearest 10 MHz, with the fo of every code that measure(codes, round) ran. Codes 0
+    and 31 come first; the code that a geometric map would put at 10 MHz and its two neighbours next; then the
+    codes inside the bracket until two adjacent codes hold 10 MHz between them. fo rises with the code (the trim
+    bench's step rows hold that), so the nearest code is one of those two."""
+    fo = dict(measure((0, len(CODES) - 1), 0))
+    low, high = fo[0], fo[len(CODES) - 1]
+    if FO_TARGET < low < high or low < high < FO_TARGET or high <= low:
+        pending = []
+    else:
+        guess = round((len(CODES) - 1) * math.log(FO_TARGET / low) / math.log(high / low))
+        pending = [code for code in (guess - 1, guess, guess + 1) if 0 < code < len(CODES) - 1]
+    for index in range(1, len(CODES)):
+        if not pending:
+            break
+        fo |= measure(pending, index)
+        below = max(code for code in fo if fo[code] <= FO_TARGET)
+        above = min(code for code in fo if fo[code] >= FO_TARGET)
+        pending = sorted({below + 1, above - 1} - set(fo)) if above - below > 1 else []
     code, _ = worst({code: abs(value - FO_TARGET) for code, value in fo.items()}, "min")
     return code, fo
+
+
+def search_best(params=None, name="search"):
+    """The best code of the whole filter, each round of codes one AC deck."""
+    def measure(codes, index):
+        tag = name if index == 0 else f"{name}_{index}"
+        return {code: f3db(*response) for code, response in code_responses(tag, codes, params).items()}
+    return nearest(measure)
 
 
 def best_code(responses):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out kolgmc_bota.spice (G, 7 slices) and kolgmc_bota1.spice (G1, 11 slices) from one slice."""
+"""Types out kolgmc_bota.spice (G, 7 slices), kolgmc_bota1.spice (G1, 11 slices) and kolgmc_botam.spice (the
+tracking loop's master, 2 slices) from one slice."""
 
 from pathlib import Path
 
@@ -13,23 +14,27 @@ def mos(name, drain, gate, source, bulk, model, width, length, note):
     return f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} {junction} $ {note}"
 
 
-def shared(match):
+def shared(match, tail=2, follower=1):
     """Devices outside the slices. match is 2 for G1, whose followers, copies, tails, pairs and loop mirror run at
-    twice the width and current of G's, because G1's error counts twice in Q."""
-    copy = 84 * match
+    twice the width and current of G's, because G1's error counts twice in Q. tail is each pair's tail current
+    in units of match I11, and follower scales the input followers and their sinks at the same density."""
+    copy = 84 * match * follower
+    units = f"{match} unit(s) of M11 at {match} I11" if follower == 1 else f"{follower:g} unit of M11 at {follower:g} I11"
     miller, zero, farads, ohms = {1: (8.5, 4, 150, 4.6), 2: (16, 0.6, 520, 1.5)}[match]
+    speed = ("the pairs' gm sets the V_S loop's speed" if tail == 2 else
+             "half of G's, because the master's V_S loop only has to follow the tracking loop")
     return [
         "* INPUT FOLLOWERS",
-        mos("xm9", "VDD", "INP", "VX", "VX", NFET, 15 * match, 4, f"{match} unit(s) of M11 at {match} I11, bulk to source, Vov = 2(VC - VT)"),
-        mos("xm12", "VDD", "INN", "VY", "VY", NFET, 15 * match, 4, "as xm9"),
+        mos("xm9", "VDD", "INP", "VX", "VX", NFET, 15 * match * follower, 4, f"{units}, bulk to source, Vov = 2(VC - VT)"),
+        mos("xm12", "VDD", "INN", "VY", "VY", NFET, 15 * match * follower, 4, "as xm9"),
         mos("xm10", "VX", "NLS", "VSS", "VSS", NFET, copy, 2, "copy of the NLS diode, Vdsat 0.3 Vov for VX headroom"),
         mos("xm13", "VY", "NLS", "VSS", "VSS", NFET, copy, 2, "copy of the NLS diode"),
         "",
         "* V_S GENERATOR",
         mos("xm22", "PT", "NLS", "VSS", "VSS", NFET, 84, 2, "I11 into the tail diode, so the loop tracks the code"),
         mos("xm20", "PT", "PT", "VDD", "VDD", PFET, 16, 2, "tail reference diode, Vdsat under 0.65 V at code 31"),
-        mos("xm23", "T1", "PT", "VDD", "VDD", PFET, 32 * match, 2, f"tail of the VX pair, {2 * match} I11: the pairs' gm sets the V_S loop's speed"),
-        mos("xm24", "T2", "PT", "VDD", "VDD", PFET, 32 * match, 2, f"tail of the VY pair, {2 * match} I11"),
+        mos("xm23", "T1", "PT", "VDD", "VDD", PFET, 16 * tail * match, 2, f"tail of the VX pair, {tail * match} I11: " + speed),
+        mos("xm24", "T2", "PT", "VDD", "VDD", PFET, 16 * tail * match, 2, f"tail of the VY pair, {tail * match} I11"),
         mos("xm15", "Y", "VX", "T1", "T1", PFET, 20 * match, 2, "own n-well at the tail, 40 um2 in G and twice that in G1, whose offset weighs twice in Q"),
         mos("xmfb17", "DM", "VS", "T1", "T1", PFET, 20 * match, 2, "feedback side, matched to xm15"),
         mos("xmfb16", "DM", "VS", "T2", "T2", PFET, 20 * match, 2, "feedback side, matched to xm18"),
@@ -66,9 +71,9 @@ def slice_lines(index):
     ]
 
 
-def write(name, slices, match, role):
+def write(name, slices, match, role, tail=2, follower=1):
     """The drawn devices, which the layout matches. The extracted core adds their wiring and well junctions."""
-    body = [f".subckt {name} VDD VSS INP INN OUTP OUTN NLS", *shared(match), ""]
+    body = [f".subckt {name} VDD VSS INP INN OUTP OUTN NLS", *shared(match, tail, follower), ""]
     for index in range(1, slices + 1):
         body += slice_lines(index) + [""]
     note = f"* Typed out by spice/gen_bota.py; edit the script, not this file. {role}, {slices} unit slices."
@@ -77,3 +82,4 @@ def write(name, slices, match, role):
 
 write("kolgmc_bota", 7, 1, "G")
 write("kolgmc_bota1", 11, 2, "G1 = 11/7 G")
+write("kolgmc_botam", 2, 1, "tracking master = 2/7 G", tail=1, follower=0.5)

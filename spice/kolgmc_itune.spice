@@ -1,4 +1,4 @@
-.subckt kolgmc_itune VDD VSS VC NLS
+.subckt kolgmc_itune VDD VSS VC NLS PD
 * M11
 xm11a PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2 $ four follower units, so Vov9 = 2(VC - VT)
 xm11b PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2

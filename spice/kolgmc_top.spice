@@ -1,9 +1,10 @@
-.subckt kolgmc_top VDD VSS IN IBIAS T0 T1 T2 T3 T4 OUT
+.subckt kolgmc_top VDD VSS IN IBIAS T0 T1 T2 T3 T4 TRACK OUT
 * BIAS AND TUNING
-xbias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF kolgmc_bias
+xbias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF ITRACK kolgmc_bias
 xdac VDD VSS T0 T1 T2 T3 T4 VCRAW kolgmc_dac
-xvcbuf VDD VSS VCRAW VC IVCBUF kolgmc_vcbuf
-xitune VDD VSS VC NLS kolgmc_itune
+xtrack VDD VSS TRACK T0 T1 T2 T3 T4 VCRAW VCSEL PTUNE ITRACK kolgmc_track
+xvcbuf VDD VSS VCSEL VC IVCBUF kolgmc_vcbuf
+xitune VDD VSS VC NLS PTUNE kolgmc_itune
 
 * LEVEL SHIFT
 xshin VDD VSS IN INS ISHIN kolgmc_inshift
@@ -20,6 +21,9 @@ cwishin ISHIN VSS 60f $ estimate
 cwishcm ISHCM VSS 60f $ estimate
 cwioutbuf IOUTBUF VSS 60f $ estimate
 cwvcraw VCRAW VSS 20f $ estimate
+cwvcsel VCSEL VSS 20f $ estimate
+cwitrack ITRACK VSS 60f $ estimate
+cwptune PTUNE VSS 30f $ estimate, the tuning mirror's diode to the master's copy
 cwvc VC VSS 50f $ estimate
 cwnls NLS VSS 150f $ estimate
 cwins INS VSS 40f $ estimate

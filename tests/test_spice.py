@@ -10,8 +10,8 @@ if str(ROOT) not in sys.path:
 import numpy as np
 
 from kolgmc.measure import MeasureError
-from kolgmc.spice import (SimulationError, fixed_code, from_rest, guess_levels, loop_gain_closed,
-                          spice_number, wiring_capacitance)
+from kolgmc.spice import (SimulationError, fixed_code, fixture_params, from_rest, guess_levels,
+                          loop_gain_closed, nearest, spice_number, wiring_capacitance)
 
 # The shape of ngspice's 'print all' after an op, cut to a few lines of each kind
 PRINTED = """\
@@ -26,13 +26,35 @@ xtop.nls = 1.003701e+00
 xtop.xbias.nc = 1.341108e+00
 xtop.xbiquad.dum1 = 1.945200e+00
 xtop.xdac.tap7 = 9.000000e-01
+xtop.xtrack.x = 2.134104e+00
+xtop.xtrack.xref.tap7 = 2.010000e+00
 """
 
 
 def test_guess_keeps_block_nets_and_drops_switched_and_internal():
     levels = guess_levels(PRINTED)
     assert levels == {"ibias": 0.9649596, "out": 1.249708, "xtop.a": 2.182688, "xtop.b": 2.159123,
-                      "xtop.nls": 1.003701, "xtop.xbias.nc": 1.341108, "xtop.xbiquad.dum1": 1.9452}
+                      "xtop.nls": 1.003701, "xtop.xbias.nc": 1.341108, "xtop.xbiquad.dum1": 1.9452,
+                      "xtop.xtrack.x": 2.134104}
+
+
+@pytest.mark.parametrize("track, offset, expected", [(None, None, {}), ("1.0", None, {"track": 1}),
+                                                     ("0", "-50m", {"track": 0, "offset": -0.05})])
+def test_fixture_params_from_the_rows_at(monkeypatch, track, offset, expected):
+    for name, value in (("SIGNOFF_TRACK", track), ("SIGNOFF_OFFSET", offset)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    assert fixture_params() == expected
+
+
+@pytest.mark.parametrize("value", ["0.5", "high", "2"])
+def test_fixture_params_refuses_a_track_between_the_modes(monkeypatch, value):
+    monkeypatch.delenv("SIGNOFF_OFFSET", raising=False)
+    monkeypatch.setenv("SIGNOFF_TRACK", value)
+    with pytest.raises(SimulationError, match="SIGNOFF_TRACK"):
+        fixture_params()
 
 
 @pytest.mark.parametrize("net", ["ibias", "xtop.a", "xtop.nls"])
@@ -144,3 +166,33 @@ def test_fixed_code(monkeypatch):
         monkeypatch.setenv("SIGNOFF_FIXED_CODE", text)
         with pytest.raises(MeasureError, match="is no code"):
             fixed_code()
+
+
+def search_on(fo):
+    runs = []
+
+    def measure(codes, index):
+        runs.append(list(codes))
+        return {code: fo[code] for code in codes}
+    return runs, measure
+
+
+@pytest.mark.parametrize("map_mhz", [
+    [7.0 * 1.022 ** code for code in range(32)],
+    [4.4 * 1.05 ** code for code in range(32)],
+    [4.0 + 0.012 * code ** 2 for code in range(32)],  # bent: the geometric guess lands far off
+    [10.5 * 1.02 ** code for code in range(32)],  # every code above the window
+    [5.0 * 1.02 ** code for code in range(32)],  # every code below it
+])
+def test_nearest_finds_the_code_closest_to_10_mhz(map_mhz):
+    fo = {code: value * 1e6 for code, value in enumerate(map_mhz)}
+    runs, measure = search_on(fo)
+    code, found = nearest(measure)
+    assert code == min(fo, key=lambda code: abs(fo[code] - 10e6))
+    assert runs[0] == [0, 31] and all(found[code] == fo[code] for code in found)
+
+
+def test_nearest_runs_five_codes_on_a_geometric_map():
+    runs, measure = search_on({code: 7e6 * 1.022 ** code for code in range(32)})
+    nearest(measure)
+    assert runs == [[0, 31], [15, 16, 17]]
