@@ -7,13 +7,16 @@ from kolgmc.measure import MeasureError, integrated_noise, print_figures, read_n
 BAND = (10e3, 20e6)
 SOURCE = re.compile(r"^onoise_total[._](\S+)\s*=\s*(\S+)\s*$", re.M)
 FLICKER = re.compile(r"(\.|_)1overf$")
-BLOCKS = ("bias", "dac", "vcbuf", "itune", "shin", "vcm", "biquad", "outbuf")
+BLOCKS = ("bias", "dac", "track", "vcbuf", "itune", "shin", "vcm", "biquad", "outbuf")
+SWITCHES = ("m.xtop.xdac.", "m.xtop.xtrack.xref.", "m.xtop.xtrack.xinv", "m.xtop.xtrack.xsdac",
+            "m.xtop.xtrack.xsloop", "m.xtop.xtrack.xspd", "m.xtop.xtrack.xmoff", "m.xtop.xtrack.xmxoff",
+            "m.xtop.xtrack.xmqoff", "m.xtop.xtrack.xmsoff")
 FIXTURE = "source"
 
 
 def contributions(log):
     """(leaves, switches): the integrated noise of every elementary source in the log, in V rms, and the number
-    of DAC switches left out."""
+    of static switches left out."""
     sources = []
     for name, value in SOURCE.findall(log):
         try:
@@ -23,9 +26,9 @@ def contributions(log):
     if not sources:
         raise MeasureError("noise: the log holds no integrated contribution per source")
 
-    # The kit gives a fully-on nfet at VDS = 0 no valid thermal noise. Only the DAC's static switches and
-    # inverters sit so, and their gates carry no signal, so they are counted and left out.
-    switches = {name.split(".msky130")[0] for name, value in sources if value != value and name.startswith("m.xtop.xdac.")}
+    # The kit gives a fully-on nfet at VDS = 0 no valid thermal noise. Only the static switches and inverters
+    # of the DAC and the tracking loop sit so, and their gates carry no signal, so they are counted and left out.
+    switches = {name.split(".msky130")[0] for name, value in sources if value != value and name.startswith(SWITCHES)}
     sources = [(name, value) for name, value in sources if name.split(".msky130")[0] not in switches]
     if invalid := [name for name, value in sources if not 0 <= value < math.inf]:
         raise MeasureError(f"noise: {invalid[0]} has a negative or undefined contribution")

@@ -934,3 +934,47 @@ nothing was added inside the vcbuf's loop. The fixture's IBIAS comes from a casc
   resistor, and a corner below 10 kHz would need a time constant longer than the main bench's start-up.
 - The capacitors are MIM, not MOS, because the kit gives a fully-on nfet at VDS = 0 a negative thermal noise
   in .noise.
+
+Tracking mode
+-------------
+
+With TRACK high, kolgmc_track sets VC by a loop instead of the DAC. A master of two of G's unit slices
+(kolgmc_botam, typed out by gen_bota.py from the same slice) sees I_R times R(tap) across its inputs, and an
+integrator on its output X balances its output current against I_CMP. The loop holds G = I_CMP / (I_R R), and
+with I_CMP equal to I_R that is 1 / R(tap): fo then follows 1 / (R C) and the code trims R C alone. We chose the
+master over a constant-gm reference into the follower sinks because the master is built of the slices it
+stands for, with the same followers, V_S loop and mirrors, so it matches G itself rather than one device's gm.
+The string is res_high_po in pieces of l = 0.5 um, tapped in equal ratios of 2.2 % from 14.68 kOhm (code 31)
+to 29 kOhm (code 0), behind the DAC's own kind of tap tree. The master's copy of the tuning current comes from
+the tuning mirror's diode ahead of its filter, so the filter's pole stays outside the loop. The figures
+below are from the schematic with the core extracted, at tt unless stated.
+
+- The reference's temperature coefficient. In the kit's active model res_high_po's heads have no temperature
+  coefficient and its body has +0.514e-3/K, so the shortest pieces, whose heads carry the largest share, give
+  +0.228e-3/K. There is no resistor of opposite sign to mix in: res_xhigh_po's body coefficient (-2.5e-3/K in
+  its card) is lost in ngspice, because the body is a voltage-dependent resistor, and a mix that looked flat in
+  simulation would not be flat on silicon. Three xhigh pieces showed it (195.3, 196.6 and 193.0 Ohm at -40, 27
+  and 85 C, heads only).
+- The first cut drove VC from X through an NMOS source follower. X then sat at a fixed level while the master's
+  mirror gates sit one PMOS VSG below VDD, so the quads on the two sides of OUTN saw VDS differing by 0.1 to
+  0.7 V with the supply, and fo moved by 1.6 % from 3.0 to 3.6 V. VC now comes from a PMOS common-source stage
+  into an NMOS diode, with X one PMOS VSG below VDD like the mirror gates, and the master's inputs swapped so
+  that the loop keeps its sign. fo moves by 0.2 to 0.4 % over the supply range.
+- I_R was first a PMOS copy behind a cascode and I_CMP an NMOS copy of a PMOS copy. Their drain voltages
+  differed by 1.8 V and the ratio was off by about 9 % (four codes). Both are now NMOS copies of one diode
+  behind one cascode bias (two stacked diodes at the copies' density), and the string hangs from a PMOS diode.
+- That PMOS diode at 10/2 put the string 1.34 V below VDD, and at ss_hot and 3.0 V the master's followers ran
+  out of room: fo at the trimmed code rose by 6.5 %. It is now 80/2.
+- With the supply effect gone, fo at a fixed code still fell by about 0.39e-3/K (+2.8 % at -40 C, -2.4 % at
+  85 C), the string's +0.23e-3/K and Q falling with temperature. A beta multiplier, whose current rises with
+  temperature as 1 / (mu R^2), now adds 1.7 uA to I_CMP's 10 uA, and G rises with temperature by as much. Its
+  start-up device pulls the PMOS diode down while the multiplier rests, and the settle bench starts it from
+  rest at every TRACK rise. The drift at the trimmed code fell to -0.3 to +0.8 % over -40 to 85 C and 3.0 to
+  3.6 V at tt, ss_hot, ff_cold and fs_hot, and fo_track_drift, which also counts the half step, reads 0.5 to
+  1.3 %.
+- The master first ran its V_S pairs' tails at G's current, and the tracking mode cost 0.37 mA more than the
+  DAC mode. Its V_S loop only has to follow the tracking loop, so the tails run at half, and the followers and
+  their NLS copies at half size and current; the rise is 0.21 mA at tt.
+- The R and C spread and the steps. Without mismatch the best code runs from 4 (ff_cold) to 28 (fs_hot), so
+  24 codes of 2.2 % cover it with spare codes at each end. At ss_cold the lowest codes step by up to 3.1 %, as
+  the master's input reaches 0.3 V at its lowest overdrive; the best codes there lie above 25.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work, by hand calculation at the worst corners. Each fault below
 was shown with a failing case, fixed in the plan, and is covered by a row or a run. A second reading of the
 plan added cases R1 and R2, the review of the first cut added R3 to R10 and three lesser notes, and the
-review of the drawn core added R11 to R17 and five lesser notes. The last
-column names what covers each case in this revision.
+review of the drawn core added R11 to R17 and five lesser notes, and the review of the whole circuit added R18
+to R22 and three lesser notes. The last column names what covers each case in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ column names what covers each case in this revision.
    * - DR3
      - With plain mirrors and L = 1 um, output conductance costs 3 to 7 % of Q at code 31 at ff_cold.
      - Can block q_low
-     - Cascoded mirror outputs with a cascode bias that tracks the code, quad devices of L = 4 um.
+     - Cascoded mirror outputs with a cascode bias that tracks the code, quad devices of L = 3.5 um.
      - q_low and q_high over all 32 codes at every corner
    * - DR4
      - Small matched devices and sinks near weak inversion give 8 to 10 % of Q at 3 sigma.
@@ -48,7 +48,7 @@ column names what covers each case in this revision.
    * - DR5
      - Quad devices of L = 1 um alone give about 300 uVrms of flicker noise at OUT.
      - Blocks noise
-     - Quad devices of L = 4 um, large followers in kolgmc_inshift.
+     - Quad devices of L = 3.5 um, large followers in kolgmc_inshift.
      - noise at every corner, with the flicker share printed
    * - DR6
      - The levels table used VT 60 to 70 mV low, which left the vcbuf tail 0.12 to 0.23 V at ss_cold and
@@ -223,3 +223,46 @@ column names what covers each case in this revision.
        to the output buffer 20 fF, the fixture's code pins ramp with the supply, and the VCM chain is a
        quarter-size replica of the input chain.
      - the core's netlist and layout script; kolgmc_top; the main bench; idd at tt
+   * - R18
+     - Q is centred by the transconductors' lag, not by their ratio: eleven slices against seven give a
+       lag-free Q of 0.642, and G2's and G3's excess phase lifts it to 0.69 to 0.73.
+     - Q follows how well the kit models the mirror poles
+     - Not built yet (the slice ratio carrying Q, the lag cut or cancelled).
+     - signoff/pending, r18_q_by_ratio
+   * - R19
+     - Code 0 at ff_cold lies about 2.3 sigma of the mismatch spread below 10.3 MHz, and at ss_hot and fs_hot
+       the best code is 30 of 31.
+     - About 1 % of fast-cold dies cannot be trimmed
+     - A larger VC buffer pair and load (40/4 and 10/5) and tuning mirror (60/6), and the taps re-placed on
+       new probe curves with more room at both ends.
+     - fo_trimmed_mismatch_ends over 30 seeds at ff_cold and ss_hot; the spread of code 0 at ff_cold and
+       code 31 at ss_hot and fs_hot over 30 seeds (Code map's room note)
+   * - R20
+     - At a fixed code fo moves -0.55 %/K and +49 %/V, so a trim holds for a few kelvin or tens of millivolts.
+     - A receiver that trims once leaves its channel
+     - The tracking mode (TRACK high): kolgmc_track holds a master of G's slices at the conductance of a
+       tapped res_high_po string, with a beta multiplier that cancels the remaining temperature drift; the
+       code trims R and C alone (Tracking mode note).
+     - fo_track_drift at every locked corner (fo at the code found at 27 C and 3.3 V, over -40 to 85 C and
+       3.0 to 3.6 V); the tracking rows track_fo_trimmed, track_fo_fine, track_spare_codes, track_q_low,
+       track_q_high, track_thd, track_noise, track_loop_pm at every locked corner and track_idd_rise at tt;
+       vc_settling at tt and ss_hot; track_fo_mismatch and track_code_mismatch over 30 seeds at tt and
+       ff_cold; make drift in both modes (Drift note)
+   * - R21
+     - THD and the input's DC range hold only with no mismatch: over 10 seeds at ff_cold THD spans -44.4 to
+       -38.3 dB, and with IN 50 mV low -39.9 to -36.4 dB.
+     - The input DC range is not met on real dies at the two ends of the spread
+     - Not built yet (common-mode room, common-centroid input followers, a VREF pin).
+     - signoff/pending, r21_thd_over_seeds and pin_vref
+   * - R22
+     - 2.1 of the 3.79 mA are copies of IBIAS, so 10 % more IBIAS gives 4.02 mA at tt; the current at the
+       other corners is not stated.
+     - The current limit holds only with an exact bias
+     - Not built yet (IBIAS's tolerance, the input chain's current, the current table).
+     - signoff/pending, r22_ibias_tolerance
+   * - Lesser (whole circuit)
+     - This table's quad length in DR3 and DR5; the records in the datasheet made on the core before its
+       redraw; the output buffer's continuous load.
+     - Minor
+     - DR3 and DR5 give the netlist's 3.5 um. The records and the load are not built yet.
+     - this table; signoff/pending, records_before_redraw and adc_sampler_load

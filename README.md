@@ -14,8 +14,9 @@ the extra load that node A carries. Q does not move with the code. The core (G1,
 with the capacitor array between the transconductors, and every filter bench simulates its extracted netlist.
 
 ```
- T[4:0] --> dac --VCRAW--> vcbuf --VC--> itune --NLS--> follower sinks of G1, G2, G3
- IBIAS  --> bias (filtered references) --> one cascoded current leg each to vcbuf, inshift, vcm and outbuf
+ T[4:0] --> dac --VCRAW--> track --VCSEL--> vcbuf --VC--> itune --NLS--> follower sinks of G1, G2, G3
+ TRACK, T[4:0] ----------> track (master, string, loop) <--PTUNE-- itune
+ IBIAS  --> bias (filtered references) --> one cascoded current leg each to vcbuf, inshift, vcm, outbuf and track
  vcm: VDD/2 divider --> quarter-size replica of inshift --5 kOhm--> VCM (40 pF) --> V2 of G2 and G3
 
  IN --1k--> inshift --INS--> G1 (V1 = INS, V2 = A) --OUTP--> A --+-- C1 to VSS
@@ -99,6 +100,7 @@ drawn core SIGNOFF PASS.
 | IN | VDD/2 within +-50 mV, plus signal, through 1 kOhm |
 | IBIAS | 10 uA into the pin, which sits about 1.0 V above VSS, from a PMOS mirror (the benches use a cascoded one) |
 | T0 to T4 | 0 or VDD, static; T4 is the MSB, code 0 is the lowest fo |
+| TRACK | 0 or VDD, static; 0 sets VC from the code through the DAC (the specification's mode, where every locked row is judged), VDD lets kolgmc_track's loop set VC and the code trims the loop's reference |
 | OUT | about 1.1 V DC at 3.3 V (0.8 to 1.0 V at 3.0 V) plus signal, into 500 Ohm and 1 pF |
 
 ## Running it
@@ -139,7 +141,7 @@ with numpy, scipy, matplotlib and pytest. The layout picture needs KLayout's Pyt
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file; kolgmc_bota, kolgmc_bota1 and kolgmc_dac are typed out by gen_bota.py and gen_dac.py |
+| spice/ | one subcircuit a file; kolgmc_bota, kolgmc_bota1 and kolgmc_botam are typed out by gen_bota.py, kolgmc_dac by gen_dac.py and kolgmc_trackref by gen_track.py |
 | layout/ | the Magic script that draws the core, and the script of its picture |
 | benches/ | the ngspice decks, the testbench fixture around kolgmc_top, and the Python bench scripts |
 | kolgmc/ | measurement code (measure.py), the behavioural model (model.py) and the ngspice runner (spice.py) |
