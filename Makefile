@@ -62,18 +62,25 @@ records: $(VENV)/ready netlists layout
 	-signoff sim $(RECORDS) model --corner drift_tt --at vdd=3.0,3.15,3.3,3.45,3.6 --out build/records/drift_vdd
 	$(PYTHON) doc/records.py
 
-# fo and Q on transistors (extracted core) at tt's best code over temperature and supply, one AC run a point.
-# The search at tt finds the code and the sweeps take it as the parameter fixed_code, two runs at a time. A
-# point that fails is written into doc/drift.rst as a miss, and doc/drift.py then exits non-zero.
+# fo and Q on transistors (extracted core) over temperature and supply, one AC run a point, in both modes. With
+# TRACK low the code sets VC through the DAC, and with --at track=1 the tracking loop sets it. In each mode the
+# search at tt finds the best code, and the sweeps take it as the parameter fixed_code, two runs at a time. The
+# modes run one after the other into build/drift/dac and build/drift/track, and a failed run does not stop the
+# other mode. Its points are written into doc/drift.rst as misses, and doc/drift.py then exits non-zero.
 DRIFT_TEMPS := -40,-15,10,27,50,85
 DRIFT_SUPPLIES := 3.0,3.15,3.3,3.45,3.6
 
+# sweeps of one mode, by folder and extra settings
+drift_sweeps = code=$$($(PYTHON) doc/drift.py code $(1)) && { \
+  signoff sim $(RECORDS) drift --corner tt -j 2 $(2) --at fixed_code=$$code --at temp=$(DRIFT_TEMPS) --out build/drift/$(1)/temp; \
+  signoff sim $(RECORDS) drift --corner tt -j 2 $(2) --at fixed_code=$$code --at vdd=$(DRIFT_SUPPLIES) --out build/drift/$(1)/vdd; }
+
 drift: $(VENV)/ready netlists layout
 	rm -rf build/drift
-	-signoff sim $(RECORDS) drift --corner tt --out build/drift/search
-	-code=$$($(PYTHON) doc/drift.py code) && { \
-	  signoff sim $(RECORDS) drift --corner tt -j 2 --at fixed_code=$$code --at temp=$(DRIFT_TEMPS) --out build/drift/temp; \
-	  signoff sim $(RECORDS) drift --corner tt -j 2 --at fixed_code=$$code --at vdd=$(DRIFT_SUPPLIES) --out build/drift/vdd; }
+	-signoff sim $(RECORDS) drift --corner tt --out build/drift/dac/search
+	-$(call drift_sweeps,dac,)
+	-signoff sim $(RECORDS) drift --corner tt --at track=1 --out build/drift/track/search
+	-$(call drift_sweeps,track,--at track=1)
 	$(PYTHON) doc/drift.py table --temperatures=$(DRIFT_TEMPS) --supplies=$(DRIFT_SUPPLIES)
 
 mismatch100: $(VENV)/ready netlists layout

@@ -80,10 +80,11 @@ The behavioural model (kolgmc/model.py) writes the biquad's node equations with 
 conductance and capacitance and each transconductor's excess phase, all from the model bench's block
 simulations of the extracted core and of the blocks around it at the same corner and code. The two model rows
 above come from the model bench in the same sign-off run. fo's drift at a fixed code is recorded on
-transistors by `make drift` (doc/drift.rst): -0.55 %/K and +49 %/V at tt's best code. The longer records
-(THD against amplitude and frequency, fo and Q over temperature and supply from the model, 100 mismatch
-seeds) in doc/records.rst were made on the core before its redraw (commit 0822a5d) and have not been run
-since.
+transistors by `make drift` (doc/drift.rst) in both modes, each at its own best code at tt. It is -0.55 %/K
+and +49 %/V with the code on the DAC, and within 0.2 % over -40 to 85 C and 3.0 to 3.6 V with TRACK high. The
+longer records (THD against amplitude and frequency, fo and Q over temperature and supply from the model,
+100 mismatch seeds) in doc/records.rst were made on the core before its redraw (commit 0822a5d) and have not
+been run since.
 
 ![layout](doc/layout.png)
 
@@ -124,7 +125,7 @@ signoff/pending. Runs outside CI, whose results are recorded in doc/:
 | `make picture` | the layout picture doc/layout.png |
 | `make plots` | the datasheet plots from the last sign-off run |
 | `make records` | the model bench and THD points at the five corners, and the model bench at a fixed code over temperature and supply (records/kolgmc_records.toml); writes doc/records.rst and its plots |
-| `make drift` | fo and Q on transistors (extracted core) at tt's best code over temperature and supply, one AC run a point (records/kolgmc_records.toml, bench drift); writes doc/drift.rst and doc/drift.png |
+| `make drift` | fo and Q on transistors (extracted core) at tt's best code over temperature and supply, one AC run a point, with the code on the DAC and in tracking mode (records/kolgmc_records.toml, bench drift); writes doc/drift.rst and doc/drift.png |
 | `make mismatch100` | the trim bench over 100 mismatch seeds at tt; writes doc/records.rst |
 
 ## Tools
