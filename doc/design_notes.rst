@@ -944,8 +944,8 @@ integrator on its output X balances its output current against I_CMP. The loop h
 with I_CMP equal to I_R that is 1 / R(tap): fo then follows 1 / (R C) and the code trims R C alone. We chose the
 master over a constant-gm reference into the follower sinks because the master is built of the slices it
 stands for, with the same followers, V_S loop and mirrors, so it matches G itself rather than one device's gm.
-The string is res_high_po in pieces of l = 0.5 um, tapped in equal ratios of 2.2 % from 14.68 kOhm (code 31)
-to 29 kOhm (code 0), behind the DAC's own kind of tap tree. The master's copy of the tuning current comes from
+The string is res_high_po in pieces of l = 0.5 um, tapped in equal ratios of 2.8 % from 13.19 kOhm (code 31)
+to 31.05 kOhm (code 0), behind the DAC's own kind of tap tree. The master's copy of the tuning current comes from
 the tuning mirror's diode ahead of its filter, so the filter's pole stays outside the loop. The figures
 below are from the schematic with the core extracted, at tt unless stated.
 
@@ -975,6 +975,10 @@ below are from the schematic with the core extracted, at tt unless stated.
 - The master first ran its V_S pairs' tails at G's current, and the tracking mode cost 0.37 mA more than the
   DAC mode. Its V_S loop only has to follow the tracking loop, so the tails run at half, and the followers and
   their NLS copies at half size and current; the rise is 0.21 mA at tt.
-- The R and C spread and the steps. Without mismatch the best code runs from 4 (ff_cold) to 28 (fs_hot), so
-  24 codes of 2.2 % cover it with spare codes at each end. At ss_cold the lowest codes step by up to 3.1 %, as
-  the master's input reaches 0.3 V at its lowest overdrive; the best codes there lie above 25.
+- The R and C spread and the steps. Without mismatch the best code ran from 4 (ff_cold) to 28 (fs_hot) with
+  steps of 2.2 %, but over 30 seeds at ff_cold the best code spread from 0 to 9 (sigma 2.3 codes, about 5 % of
+  fo), and one seed trimmed at code 0. A deck with mismatch in one block at a time put most of one seed's shift
+  in the core's transconductors, whose overdrive is lowest at ff_cold, and little in the loop. The steps are
+  now 2.8 %, the most that keeps fo within 10 MHz +-1.5 % at the best code, and the best code runs from 6
+  (ff_cold) to 25 (fs_hot) with six codes to spare at each end. At ss_cold the lowest codes step by up to
+  4.6 %, where the master's input reaches 0.31 V at its lowest overdrive; the best codes there lie above 20.

@@ -11,11 +11,11 @@ HERE = Path(__file__).resolve().parent
 # The loop holds the master's G at 1 / R(tap), so fo follows 1 / (R C). Tap k lies BOTTOM_OHMS * STEP^(31 - k)
 # above BOTTOM: code 31 is the smallest resistance and the highest fo, and every code steps fo by the same
 # ratio. Every piece is a res_high_po 0.5 um long, the shortest, whose heads (no temperature coefficient in
-# the kit's model) then carry the largest share. The pieces' widths lie between 0.86 and 1.74 um, so their
-# coefficients lie within 0.006e-3/K of +0.228e-3/K and every tap has nearly the same.
+# the kit's model) then carry the largest share. The pieces' widths lie between 0.61 and 1.51 um, so their
+# coefficients lie within 0.009e-3/K of +0.232e-3/K and every tap has nearly the same.
 LENGTH = 0.5
-STEP = 1.022
-BOTTOM_OHMS = 14680.0
+STEP = 1.028
+BOTTOM_OHMS = 13190.0
 BOTTOM_PIECES = 32
 
 # Kit model of res_high_po, nominal: one head of 345.8312 Ohm/sq over w + 0.1558 and a body of 325 Ohm/sq

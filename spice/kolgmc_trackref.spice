@@ -2,72 +2,72 @@
 
 .subckt kolgmc_trackref VDD VSS T0 T1 T2 T3 T4 tap0 BOTTOM VTAP
 
-* bottom, 32 pieces, 14.68 kOhm
-xrb0 bottom_1 BOTTOM VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb1 bottom_2 bottom_1 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb2 bottom_3 bottom_2 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb3 bottom_4 bottom_3 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb4 bottom_5 bottom_4 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb5 bottom_6 bottom_5 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb6 bottom_7 bottom_6 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb7 bottom_8 bottom_7 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb8 bottom_9 bottom_8 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb9 bottom_10 bottom_9 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb10 bottom_11 bottom_10 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb11 bottom_12 bottom_11 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb12 bottom_13 bottom_12 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb13 bottom_14 bottom_13 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb14 bottom_15 bottom_14 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb15 bottom_16 bottom_15 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb16 bottom_17 bottom_16 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb17 bottom_18 bottom_17 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb18 bottom_19 bottom_18 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb19 bottom_20 bottom_19 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb20 bottom_21 bottom_20 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb21 bottom_22 bottom_21 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb22 bottom_23 bottom_22 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb23 bottom_24 bottom_23 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb24 bottom_25 bottom_24 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb25 bottom_26 bottom_25 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb26 bottom_27 bottom_26 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb27 bottom_28 bottom_27 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb28 bottom_29 bottom_28 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb29 bottom_30 bottom_29 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb30 bottom_31 bottom_30 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrb31 tap31 bottom_31 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
+* bottom, 32 pieces, 13.19 kOhm
+xrb0 bottom_1 BOTTOM VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb1 bottom_2 bottom_1 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb2 bottom_3 bottom_2 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb3 bottom_4 bottom_3 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb4 bottom_5 bottom_4 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb5 bottom_6 bottom_5 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb6 bottom_7 bottom_6 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb7 bottom_8 bottom_7 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb8 bottom_9 bottom_8 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb9 bottom_10 bottom_9 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb10 bottom_11 bottom_10 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb11 bottom_12 bottom_11 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb12 bottom_13 bottom_12 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb13 bottom_14 bottom_13 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb14 bottom_15 bottom_14 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb15 bottom_16 bottom_15 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb16 bottom_17 bottom_16 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb17 bottom_18 bottom_17 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb18 bottom_19 bottom_18 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb19 bottom_20 bottom_19 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb20 bottom_21 bottom_20 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb21 bottom_22 bottom_21 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb22 bottom_23 bottom_22 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb23 bottom_24 bottom_23 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb24 bottom_25 bottom_24 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb25 bottom_26 bottom_25 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb26 bottom_27 bottom_26 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb27 bottom_28 bottom_27 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb28 bottom_29 bottom_28 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb29 bottom_30 bottom_29 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb30 bottom_31 bottom_30 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrb31 tap31 bottom_31 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
 
-* taps, 2.2 % apart, tap 0 at 28.82 kOhm above BOTTOM
-xrt30 tap30 tap31 VSS sky130_fd_pr__res_high_po w=1.74 l=0.5
-xrt29 tap29 tap30 VSS sky130_fd_pr__res_high_po w=1.7 l=0.5
-xrt28 tap28 tap29 VSS sky130_fd_pr__res_high_po w=1.66 l=0.5
-xrt27 tap27 tap28 VSS sky130_fd_pr__res_high_po w=1.62 l=0.5
-xrt26 tap26 tap27 VSS sky130_fd_pr__res_high_po w=1.58 l=0.5
-xrt25 tap25 tap26 VSS sky130_fd_pr__res_high_po w=1.55 l=0.5
-xrt24 tap24 tap25 VSS sky130_fd_pr__res_high_po w=1.51 l=0.5
-xrt23 tap23 tap24 VSS sky130_fd_pr__res_high_po w=1.48 l=0.5
-xrt22 tap22 tap23 VSS sky130_fd_pr__res_high_po w=1.44 l=0.5
-xrt21 tap21 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
-xrt20 tap20 tap21 VSS sky130_fd_pr__res_high_po w=1.38 l=0.5
-xrt19 tap19 tap20 VSS sky130_fd_pr__res_high_po w=1.35 l=0.5
-xrt18 tap18 tap19 VSS sky130_fd_pr__res_high_po w=1.32 l=0.5
-xrt17 tap17 tap18 VSS sky130_fd_pr__res_high_po w=1.29 l=0.5
-xrt16 tap16 tap17 VSS sky130_fd_pr__res_high_po w=1.26 l=0.5
-xrt15 tap15 tap16 VSS sky130_fd_pr__res_high_po w=1.23 l=0.5
-xrt14 tap14 tap15 VSS sky130_fd_pr__res_high_po w=1.2 l=0.5
-xrt13 tap13 tap14 VSS sky130_fd_pr__res_high_po w=1.17 l=0.5
-xrt12 tap12 tap13 VSS sky130_fd_pr__res_high_po w=1.15 l=0.5
-xrt11 tap11 tap12 VSS sky130_fd_pr__res_high_po w=1.12 l=0.5
-xrt10 tap10 tap11 VSS sky130_fd_pr__res_high_po w=1.09 l=0.5
-xrt9 tap9 tap10 VSS sky130_fd_pr__res_high_po w=1.07 l=0.5
-xrt8 tap8 tap9 VSS sky130_fd_pr__res_high_po w=1.04 l=0.5
-xrt7 tap7 tap8 VSS sky130_fd_pr__res_high_po w=1.02 l=0.5
-xrt6 tap6 tap7 VSS sky130_fd_pr__res_high_po w=1 l=0.5
-xrt5 tap5 tap6 VSS sky130_fd_pr__res_high_po w=0.97 l=0.5
-xrt4 tap4 tap5 VSS sky130_fd_pr__res_high_po w=0.95 l=0.5
-xrt3 tap3 tap4 VSS sky130_fd_pr__res_high_po w=0.93 l=0.5
-xrt2 tap2 tap3 VSS sky130_fd_pr__res_high_po w=0.91 l=0.5
-xrt1 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.89 l=0.5
-xrt0 tap0 tap1 VSS sky130_fd_pr__res_high_po w=0.86 l=0.5
+* taps, 2.8 % apart, tap 0 at 31.05 kOhm above BOTTOM
+xrt30 tap30 tap31 VSS sky130_fd_pr__res_high_po w=1.51 l=0.5
+xrt29 tap29 tap30 VSS sky130_fd_pr__res_high_po w=1.46 l=0.5
+xrt28 tap28 tap29 VSS sky130_fd_pr__res_high_po w=1.42 l=0.5
+xrt27 tap27 tap28 VSS sky130_fd_pr__res_high_po w=1.38 l=0.5
+xrt26 tap26 tap27 VSS sky130_fd_pr__res_high_po w=1.34 l=0.5
+xrt25 tap25 tap26 VSS sky130_fd_pr__res_high_po w=1.3 l=0.5
+xrt24 tap24 tap25 VSS sky130_fd_pr__res_high_po w=1.26 l=0.5
+xrt23 tap23 tap24 VSS sky130_fd_pr__res_high_po w=1.23 l=0.5
+xrt22 tap22 tap23 VSS sky130_fd_pr__res_high_po w=1.19 l=0.5
+xrt21 tap21 tap22 VSS sky130_fd_pr__res_high_po w=1.16 l=0.5
+xrt20 tap20 tap21 VSS sky130_fd_pr__res_high_po w=1.12 l=0.5
+xrt19 tap19 tap20 VSS sky130_fd_pr__res_high_po w=1.09 l=0.5
+xrt18 tap18 tap19 VSS sky130_fd_pr__res_high_po w=1.06 l=0.5
+xrt17 tap17 tap18 VSS sky130_fd_pr__res_high_po w=1.03 l=0.5
+xrt16 tap16 tap17 VSS sky130_fd_pr__res_high_po w=1 l=0.5
+xrt15 tap15 tap16 VSS sky130_fd_pr__res_high_po w=0.97 l=0.5
+xrt14 tap14 tap15 VSS sky130_fd_pr__res_high_po w=0.94 l=0.5
+xrt13 tap13 tap14 VSS sky130_fd_pr__res_high_po w=0.91 l=0.5
+xrt12 tap12 tap13 VSS sky130_fd_pr__res_high_po w=0.89 l=0.5
+xrt11 tap11 tap12 VSS sky130_fd_pr__res_high_po w=0.86 l=0.5
+xrt10 tap10 tap11 VSS sky130_fd_pr__res_high_po w=0.83 l=0.5
+xrt9 tap9 tap10 VSS sky130_fd_pr__res_high_po w=0.81 l=0.5
+xrt8 tap8 tap9 VSS sky130_fd_pr__res_high_po w=0.78 l=0.5
+xrt7 tap7 tap8 VSS sky130_fd_pr__res_high_po w=0.76 l=0.5
+xrt6 tap6 tap7 VSS sky130_fd_pr__res_high_po w=0.74 l=0.5
+xrt5 tap5 tap6 VSS sky130_fd_pr__res_high_po w=0.72 l=0.5
+xrt4 tap4 tap5 VSS sky130_fd_pr__res_high_po w=0.69 l=0.5
+xrt3 tap3 tap4 VSS sky130_fd_pr__res_high_po w=0.67 l=0.5
+xrt2 tap2 tap3 VSS sky130_fd_pr__res_high_po w=0.65 l=0.5
+xrt1 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.63 l=0.5
+xrt0 tap0 tap1 VSS sky130_fd_pr__res_high_po w=0.61 l=0.5
 
 * bit inverters, minimum size because the T pins are static
 xinv0_n t0_bar T0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
