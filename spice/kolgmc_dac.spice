@@ -16,55 +16,55 @@ xreplica7 v_r v_r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.
 xreplica8 v_r v_r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2
 xreplica9 v_r v_r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2
 
-* string, r0 = 0.02809 and r31 = 0.14934 of VDD - V_R, 720 kOhm in all
+* string, r0 = 0.02757 and r31 = 0.14677 of VDD - V_R, 720 kOhm in all
 * taps placed on the measured fo curves of every corner, for the smallest largest step
 * Every segment has the same width so head and body track over corners.
-xrtap0 v_r tap0 VSS sky130_fd_pr__res_high_po w=1.41 l=86.49
-xrtap1 tap0 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.94
-xrtap2 tap1 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.13
-xrtap3 tap2 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.29
-xrtap4 tap3 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=5.61
-xrtap5 tap4 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=5.87
-xrtap6 tap5 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=6.10
-xrtap7 tap6 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=6.42
-xrtap8 tap7 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=6.70
-xrtap9 tap8 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=7.11
-xrtap10 tap9 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=7.39
-xrtap11 tap10 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=7.79
-xrtap12 tap11 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=8.16
-xrtap13 tap12 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=8.65
-xrtap14 tap13 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=9.16
-xrtap15 tap14 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=9.49
-xrtap16 tap15 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=9.94
-xrtap17 tap16 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=10.39
-xrtap18 tap17 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=10.96
-xrtap19 tap18 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=11.49
-xrtap20 tap19 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=12.13
-xrtap21 tap20 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=12.64
-xrtap22 tap21 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=13.32
-xrtap23 tap22 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=13.94
-xrtap24 tap23 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=14.68
-xrtap25 tap24 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=15.50
-xrtap26 tap25 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=16.34
-xrtap27 tap26 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=17.32
-xrtap28 tap27 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=18.28
-xrtap29 tap28 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=19.21
-xrtap30 tap29 tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=20.24
-xrtap31 tap30 tap31 VSS sky130_fd_pr__res_high_po w=1.41 l=20.90
-xrtop_0 tap31 rtop_1 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_1 rtop_1 rtop_2 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_2 rtop_2 rtop_3 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_3 rtop_3 rtop_4 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_4 rtop_4 rtop_5 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_5 rtop_5 rtop_6 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_6 rtop_6 rtop_7 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_7 rtop_7 rtop_8 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_8 rtop_8 rtop_9 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_9 rtop_9 rtop_10 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_10 rtop_10 rtop_11 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_11 rtop_11 rtop_12 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_12 rtop_12 rtop_13 VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
-xrtop_13 rtop_13 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=188.46
+xrtap0 v_r tap0 VSS sky130_fd_pr__res_high_po w=1.41 l=84.85
+xrtap1 tap0 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.82
+xrtap2 tap1 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.93
+xrtap3 tap2 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.20
+xrtap4 tap3 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=5.50
+xrtap5 tap4 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=5.60
+xrtap6 tap5 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=5.96
+xrtap7 tap6 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=6.28
+xrtap8 tap7 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=6.54
+xrtap9 tap8 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=6.85
+xrtap10 tap9 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=7.17
+xrtap11 tap10 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=7.60
+xrtap12 tap11 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=7.95
+xrtap13 tap12 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=8.42
+xrtap14 tap13 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=8.75
+xrtap15 tap14 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=9.27
+xrtap16 tap15 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=9.76
+xrtap17 tap16 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=10.30
+xrtap18 tap17 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=10.78
+xrtap19 tap18 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=11.32
+xrtap20 tap19 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=11.83
+xrtap21 tap20 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=12.42
+xrtap22 tap21 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=13.02
+xrtap23 tap22 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=13.74
+xrtap24 tap23 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=14.50
+xrtap25 tap24 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=15.30
+xrtap26 tap25 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=16.15
+xrtap27 tap26 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=17.02
+xrtap28 tap27 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=17.93
+xrtap29 tap28 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=18.91
+xrtap30 tap29 tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=19.94
+xrtap31 tap30 tap31 VSS sky130_fd_pr__res_high_po w=1.41 l=20.97
+xrtop_0 tap31 rtop_1 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_1 rtop_1 rtop_2 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_2 rtop_2 rtop_3 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_3 rtop_3 rtop_4 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_4 rtop_4 rtop_5 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_5 rtop_5 rtop_6 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_6 rtop_6 rtop_7 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_7 rtop_7 rtop_8 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_8 rtop_8 rtop_9 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_9 rtop_9 rtop_10 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_10 rtop_10 rtop_11 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_11 rtop_11 rtop_12 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_12 rtop_12 rtop_13 VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
+xrtop_13 rtop_13 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=189.03
 
 * bit inverters, minimum size because the T pins are static
 xinv0_n t0_bar T0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -6,8 +6,8 @@ xm11c PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=3
 xm11d PD VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=9 as=9 pd=31.2 ps=31.2
 
 * PMOS MIRROR
-xmpd PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ VSG up to 1.6 V at code 31 keeps M11 saturated
-xmpo NLS PF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2 $ 1:1 copy of I11
+xmpd PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=6 ad=36 as=36 pd=121.2 ps=121.2 $ W/L 10, VSG 1.83 V at ss_cold and code 31 leaves M11 0.9 V above Vdsat, 360 um2 for the copy's match at code 0
+xmpo NLS PF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=6 ad=36 as=36 pd=121.2 ps=121.2 $ 1:1 copy of I11
 
 * MIRROR GATE FILTER
 * The copy's gate is filtered instead of NLS, which must stay a low-impedance diode node. The filter
