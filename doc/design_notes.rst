@@ -934,3 +934,57 @@ nothing was added inside the vcbuf's loop. The fixture's IBIAS comes from a casc
   resistor, and a corner below 10 kHz would need a time constant longer than the main bench's start-up.
 - The capacitors are MIM, not MOS, because the kit gives a fully-on nfet at VDS = 0 a negative thermal noise
   in .noise.
+
+Room at both ends of the code map
+=================================
+
+The notes below come from the design review's R19. The spreads are 30 seeds of the drift bench at one code
+(``signoff sim records/kolgmc_records.toml drift --at fixed_code=N --samples 30``) on the extracted core, code 0
+at ff_cold and code 31 at ss_hot and fs_hot. We judge each end by its mean and sigma: code 0's mean plus 4.5
+sigma must stay at or below 10.3 MHz, and code 31's mean less 4.5 sigma at or above 9.7 MHz.
+
+Code 0 at ff_cold spread by 4.5 %
+---------------------------------
+
+Before the change code 0 at ff_cold gave 9.03 MHz with sigma 0.405 MHz, so the mean plus 4.5 sigma reached
+10.86 MHz. Code 31 was already inside its goal, with 10.06 MHz at ss_hot and 9.93 MHz at fs_hot for the mean
+less 4.5 sigma. To find what moves code 0 we ran an operating point per seed at code 0 and fitted log fo
+against the buffer's offset (VC - VCRAW) and the tuning mirror's copy error.
+
+- The VC buffer's offset had a sigma of 5.0 mV and moved fo by 0.72 % per mV, which is 3.6 % of fo. Its 10/1
+  pair gives about 3.8 mV of that by the kit's matching constants. Its 4/2 NMOS load gives about 2.2 mV,
+  because the load's gm is half the pair's at this bias.
+- The mirror xmpd/xmpo copied I11 with a sigma of 2.7 %, which is 1.6 % of fo.
+- The rest, about 2.5 %, follows V(NLS) and lies downstream of it, in the follower sinks and the core's
+  transconductors.
+
+We made the pair 40/4 (W/L 10 kept, 160 um2 a device), the load 10/5 with xmdrv at 60/5 to keep the 6:1
+current ratio, and the mirror 60/6. Code 0 at ff_cold now spreads by 2.8 % (0.248 MHz) on the old map, and
+code 31 spreads by 0.8 % at ss_hot and fs_hot.
+
+The buffer's phase margin fell from 93 to 63 degrees at ff_cold. The feedback gates add about 0.5 pF to VC and
+xmdrv's gate about 0.5 pF to the first stage's output, which by our estimate moves the output pole from about
+50 to about 19 MHz at tt. The unity-gain frequency went from 4.8 to 3.3 MHz at tt. The tail keeps 0.39 V above
+its Vdsat at ss_cold and code 31.
+
+Taps placed for the new spread
+------------------------------
+
+We ran the steps of ``make probe`` on the new sizes, three trim runs at a time, and placed the taps with 9 %
+below the window at ff_cold and 0.5 % above it at the slow corners. Code 0 at ff_cold is then 8.87 MHz
+nominally, and code 31 is 10.40 MHz at ss_hot and fs_hot. The largest step is 5.37 % (ss_cold). Over 30
+seeds code 0 at ff_cold gives 8.83 MHz with sigma 0.249 MHz (worst 9.38 MHz), so the mean plus 4.5 sigma is
+9.95 MHz. Code 31 gives 10.39 MHz with sigma 0.085 MHz at ss_hot and 10.40 MHz with sigma 0.089 MHz at
+fs_hot, so the mean less 4.5 sigma is 10.00 MHz at both. The seeds' mean at code 0 sits 0.4 to 0.8 % below the
+nominal curve, which the spare includes.
+
+The supply current at tt went from 3.79 to 3.84 mA, since tt's best code is now code 18 at 10.09 MHz, where
+the tuning current is higher.
+
+A deck run outside signoff drew other mismatch
+----------------------------------------------
+
+Our first fit took each seed's deck from the run folder and ran it with plain ngspice. Its offsets did not
+follow fo at all. The mismatch draws were different for the same seed, because signoff's own ``.spiceinit``
+sets ``ngbehavior=hsa``, and without it ngspice reads the kit's cards in another mode. We point
+``SPICE_USERINIT_DIR`` at the run's ``spice`` folder before running such a deck, and the draws then match.

@@ -22,10 +22,10 @@ PROBE_MHZ["ss_cold"] = [2.5961, 2.7106, 2.8411, 2.9895, 3.1562, 3.3466, 3.563, 3
 PROBE_MHZ["ss_hot"] = [1.5542, 1.6062, 1.6648, 1.7305, 1.8061, 1.8925, 1.9899, 2.1007, 2.2277, 2.3735, 2.5384, 2.7276, 2.9444, 3.1925, 3.4735, 3.7958, 4.1589, 4.57, 5.0369, 5.5551, 6.1367, 6.7885, 7.5158, 8.3129, 9.1941, 10.1625, 11.2006, 12.0957, 12.8693, 13.6992, 13.7275]
 PROBE_MHZ["tt"] = [2.8162, 2.9222, 3.0444, 3.1834, 3.3395, 3.515, 3.7143, 3.9407, 4.1979, 4.4888, 4.8152, 5.1866, 5.6082, 6.0776, 6.6099, 7.2058, 7.8754, 8.6204, 9.4611, 10.3809, 11.4107, 12.5517, 13.7949, 15.1678, 16.662, 18.2784, 20.0277, 21.6015, 22.3673]
 # Spare reach beyond the window, for 4.5 sigma of 30 mismatch seeds at the corner that sets each end. At
-# ff_cold code 0 spreads by 2.8 % and its seed mean sits 0.8 % below the nominal curve, so 9 % below the
-# window puts code 0 at 8.90 MHz and the mean plus 4.5 sigma near 9.93 MHz. Code 31 spreads by only 0.8 % at
-# ss_hot and fs_hot, since offsets weigh least where VC - VT is largest, and the 0.5 % above the window is
-# for the nominal span row.
+# ff_cold code 0 spreads by 2.8 % and its seed mean sits up to 0.8 % below the nominal curve, so 9 % below
+# the window puts code 0 at 8.9 MHz and the mean plus 4.5 sigma at about 9.95 MHz. Code 31 spreads by only
+# 0.8 % at ss_hot and fs_hot, since offsets weigh least where VC - VT is largest, and the 0.5 % above the
+# window is for the nominal span row.
 SPARE_LOW = 1.09
 SPARE_HIGH = 1.005
 WINDOW_MHZ = (9.7, 10.3)
