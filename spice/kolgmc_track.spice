@@ -37,8 +37,8 @@ xmrsc BOTTOM KC SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.
 xspd_n PDM ON PTUNE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xspd_p PDM TRACKB PTUNE VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xspdoff PDM ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ master off with TRACK low
-xmpm NLSM PDM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=6 as=6 pd=21.2 ps=21.2 $ half of the tuning mirror's diode, I11 / 2
-xmnlsm NLSM NLSM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 ad=25.2 as=25.2 pd=85.2 ps=85.2 $ half the NLS diode at half its current, the same VGS
+xmpm NLSM PDM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=6 ad=36 as=36 pd=121.2 ps=121.2 $ as the tuning mirror's copy xmpo, I11, so the master's followers see the slaves' bias
+xmnlsm NLSM NLSM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 ad=50.4 as=50.4 pd=169.2 ps=169.2 $ as the NLS diode
 xmaster VDD VSS BOTTOM VTAP VDD X NLSM kolgmc_botam
 
 * INTEGRATOR
