@@ -317,9 +317,11 @@ signoff/pending.
 The mismatch rows run 30 fixed seeds at tt, and 30 each at ss_hot and ff_cold, of which the fo row over
 mismatch judges the first five. Over every code and seed Q runs 0.674 to 0.750 at tt, 0.658 to 0.738 at ss_hot
 and 0.696 to 0.763 at ff_cold; the sigma of the highest Q over the seeds is 0.011 to 0.012. fo at the best code
-runs 9.75 to 10.23 MHz over all 90 seeds; at ff_cold seed 4 finds its best code at code 0 (10.05 MHz), with no
-spare code below it (signoff/pending, fo_spare_mismatch). INS - VCM, the input's own offset, is within 0.3 mV
-of zero at every corner with no mismatch, and runs -8.0 to 9.0 mV over the 90 seeds (sigma 4.1 mV). The core
+runs 9.75 to 10.23 MHz over all 90 seeds. With the larger VC buffer pair and tuning mirror (design notes, Room
+at both ends of the code map), code 0 at ff_cold lies below the window on every seed (8.83 MHz mean, sigma 0.25
+MHz, at most 9.38 MHz) and code 31 at ss_hot above it (10.39 MHz mean, sigma 0.085 MHz, at least 10.19 MHz).
+INS - VCM, the input's own offset, is within 0.3 mV of zero at every corner with no mismatch, and runs -8.0 to
+9.0 mV over the 90 seeds (sigma 4.1 mV). The core
 is 712 by 229 um (162,780 um2), with zero DRC errors
 in Magic's rules and the kit's KLayout deck and an LVS match (extracted layout). The supply current is the
 whole filter's at tt and its best code, from a transient; the bias current IBIAS is not counted.
