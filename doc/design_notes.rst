@@ -940,7 +940,7 @@ Room at both ends of the code map
 
 The notes below come from the design review's R19. The spreads are 30 seeds of the drift bench at one code
 (``signoff sim records/kolgmc_records.toml drift --at fixed_code=N --samples 30``) on the extracted core, code 0
-at ff_cold and code 31 at ss_hot and fs_hot. We judge each end by its mean and sigma: code 0's mean plus 4.5
+at ff_cold and code 31 at ss_hot and fs_hot. We judge each end by its mean and sigma. Code 0's mean plus 4.5
 sigma must stay at or below 10.3 MHz, and code 31's mean less 4.5 sigma at or above 9.7 MHz.
 
 Code 0 at ff_cold spread by 4.5 %
@@ -977,6 +977,11 @@ seeds code 0 at ff_cold gives 8.83 MHz with sigma 0.249 MHz (worst 9.38 MHz), so
 9.95 MHz. Code 31 gives 10.39 MHz with sigma 0.085 MHz at ss_hot and 10.40 MHz with sigma 0.089 MHz at
 fs_hot, so the mean less 4.5 sigma is 10.00 MHz at both. The seeds' mean at code 0 sits 0.4 to 0.8 % below the
 nominal curve, which the spare includes.
+
+A second draw of 30 seeds (``--seed 2``) spreads code 0 at ff_cold wider, 8.95 MHz with sigma 0.311 MHz and
+the worst seed at 9.70 MHz, so its mean plus 4.5 sigma is 10.35 MHz. That draw misses the goal by 0.05 MHz. One
+more percent of spare at the fast end would cover it. With 10 % below the window, though, the same 5.3 % steps
+put code 31 at ss_hot at 10.30 MHz, on the edge of the nominal span row, so we kept 9 %.
 
 The supply current at tt went from 3.79 to 3.84 mA, since tt's best code is now code 18 at 10.09 MHz, where
 the tuning current is higher.
