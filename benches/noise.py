@@ -7,7 +7,7 @@ from kolgmc.measure import MeasureError, integrated_noise, print_figures, read_n
 BAND = (10e3, 20e6)
 SOURCE = re.compile(r"^onoise_total[._](\S+)\s*=\s*(\S+)\s*$", re.M)
 FLICKER = re.compile(r"(\.|_)1overf$")
-BLOCKS = ("bias", "dac", "track", "vcbuf", "itune", "shin", "vcm", "biquad", "outbuf")
+BLOCKS = ("bias", "leg", "dac", "track", "vcbuf", "itune", "shin", "vcm", "biquad", "outbuf")
 SWITCHES = ("m.xtop.xdac.", "m.xtop.xtrack.xref.", "m.xtop.xtrack.xinv", "m.xtop.xtrack.xsdac",
             "m.xtop.xtrack.xsloop", "m.xtop.xtrack.xspd", "m.xtop.xtrack.xmoff", "m.xtop.xtrack.xmxoff",
             "m.xtop.xtrack.xmqoff", "m.xtop.xtrack.xmsoff")

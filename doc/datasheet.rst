@@ -35,6 +35,9 @@ Ports and pin levels
      - 10 uA into the pin, which sits about 1.0 V above VSS, from a PMOS mirror of a 10 uA reference
    * - T0 to T4
      - 0 or VDD, static; T4 is the MSB, code 0 gives the lowest fo
+   * - TRACK
+     - 0 or VDD, static; 0 sets VC from the code through the DAC, VDD lets the tracking loop set VC and the
+       code trims the loop's reference (Tracking mode)
    * - OUT
      - about 1.1 V DC at 3.3 V (0.8 to 1.0 V at 3.0 V) plus signal, into 500 Ohm in series with 1 pF
 
@@ -78,7 +81,8 @@ The rows are judged at five locked corners:
      - 85 C
      - high
 
-IN is driven through 1 kOhm from a source at VDD/2, and the project row thd_input_dc repeats the thd bench
+Every locked row is judged with TRACK low, the mode that the specification describes, and the tracking mode
+has project rows of its own at every locked corner. IN is driven through 1 kOhm from a source at VDD/2, and the project row thd_input_dc repeats the thd bench
 with the source 50 mV below and 50 mV above it: the input DC range is VDD/2 +-50 mV. IBIAS is assumed to come
 from a PMOS current mirror. The benches model it as a cascoded PMOS mirror (four devices of w = 20 um,
 l = 2 um) of an ideal 10 uA reference, so the bias carries that source's device noise. Each code pin is driven

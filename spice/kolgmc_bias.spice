@@ -1,4 +1,4 @@
-.subckt kolgmc_bias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF ITRACK
+.subckt kolgmc_bias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF NG NC
 * NMOS REFERENCE
 xmnr NR IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 10 uA at Vov about 0.19 V
 xmnrc IBIAS NC NR VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ wide-swing, so the pin sits one VGS above VSS
@@ -26,8 +26,6 @@ xcpg PG VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to VDD, so supply ste
 * SINK LEGS
 xmsv SV NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 10 uA to kolgmc_vcbuf
 xmsvc IVCBUF NC SV VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2
-xmst ST NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 10 uA to kolgmc_track
-xmstc ITRACK NC ST VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2
 xmsi SI NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2 $ 200 uA to the input level shift
 xmsic ISHIN NC SI VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=2 ad=144 as=144 pd=481.2 ps=481.2
 xmsm SM NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=36 as=36 pd=121.2 ps=121.2 $ 50 uA to the VCM replica, a quarter of the input leg

@@ -1,8 +1,7 @@
 .subckt kolgmc_top VDD VSS IN IBIAS T0 T1 T2 T3 T4 TRACK OUT
 * BIAS AND TUNING
-xbias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF ITRACK kolgmc_bias
+xbias VDD VSS IBIAS IVCBUF ISHIN ISHCM IOUTBUF NG NC kolgmc_bias
 xdac VDD VSS T0 T1 T2 T3 T4 VCRAW kolgmc_dac
-xtrack VDD VSS TRACK T0 T1 T2 T3 T4 VCRAW VCSEL PTUNE ITRACK kolgmc_track
 xvcbuf VDD VSS VCSEL VC IVCBUF kolgmc_vcbuf
 xitune VDD VSS VC NLS PTUNE kolgmc_itune
 
@@ -23,6 +22,8 @@ cwioutbuf IOUTBUF VSS 60f $ estimate
 cwvcraw VCRAW VSS 20f $ estimate
 cwvcsel VCSEL VSS 20f $ estimate
 cwitrack ITRACK VSS 60f $ estimate
+cwng NG VSS 20f $ estimate, the bias's gate lines to the tracking leg
+cwnc NC VSS 20f $ estimate
 cwptune PTUNE VSS 30f $ estimate, the tuning mirror's diode to the master's copy
 cwvc VC VSS 50f $ estimate
 cwnls NLS VSS 150f $ estimate
@@ -30,4 +31,9 @@ cwins INS VSS 40f $ estimate
 cwb B VSS 20f $ estimate, B's route from the core to the output buffer, about 150 um
 cwvcm VCM VSS 60f $ estimate
 cwout OUT VSS 50f $ estimate
+
+* TRACKING LOOP
+* Placed after every other block, so that each of those keeps its mismatch draw for a given seed.
+xtrack VDD VSS TRACK T0 T1 T2 T3 T4 VCRAW VCSEL PTUNE ITRACK kolgmc_track
+xleg VSS NG NC ITRACK kolgmc_biasleg
 .ends kolgmc_top
