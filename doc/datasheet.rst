@@ -7,17 +7,17 @@ devices and runs from 3.0 to 3.6 V over -40 to 85 C. A biquad of three balanced-
 eleven unit slices, G2 and G3 of seven) and two equal grounded MIM capacitors sets the response; a resistor-string
 DAC, a buffer and a current copy set the transconductors' tuning current from the code; an NMOS level shift
 carries IN to the core, a quarter-size replica of it carries the VDD/2 reference, and a source follower drives
-OUT.
+OUT. With TRACK high a loop sets the tuning instead, against a tapped resistor string, so that one trim holds
+fo over temperature and supply (Tracking mode).
 
 Each figure names its source: **extracted core** is the whole filter on transistors with the core (G1, G2,
 G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, and the other blocks on their
 schematics with junction areas and estimated wire loads; **extracted layout** is the core alone; **model** is
 the behavioural model (kolgmc/model.py) with its parameters from the model bench's block simulations at the
-same corner. Unless a line says otherwise, the figures come from the sign-off run, ``signoff run
-signoff/kolgmc.toml`` and ``signoff run signoff/kolgmc_core.toml``, on the tree of commit 8b2656a, with the
-level shift and bias of the review of the drawn core's R14 to R16 (design notes, Common mode, bias noise and
-the input's DC range). The records outside CI (``make records``, ``make mismatch100``) are in the Records note;
-they were made on the core before its redraw (commit 0822a5d) and have not been run since.
+same corner. Unless a line says otherwise, the figures come from the sign-off run that ``.ci/run`` made on a
+clean clone of commit f42ac7f (``signoff run signoff/kolgmc.toml`` and ``signoff run
+signoff/kolgmc_core.toml``). The records outside CI (``make records``, ``make mismatch100``) are in the Records
+note; they were made on the core before its redraw (commit 0822a5d) and have not been run since.
 
 Ports and pin levels
 --------------------
@@ -95,8 +95,8 @@ note.
 Every row at every corner
 -------------------------
 
-The figures are rounded as printed. A missed row is marked, and stands on the pending list in
-signoff/pending.
+The figures are rounded as printed. Every locked row is judged with TRACK low. A missed row is marked
+by its status in the README, and stands on the pending list in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -111,47 +111,47 @@ signoff/pending.
      - Source
    * - fo_trimmed: fo at the best code (MHz)
      - 9.7 to 10.3
+     - 10.09
      - 9.90
-     - 10.23
-     - 10.01
-     - 10.05
-     - 10.14
+     - 10.12
+     - 10.21
+     - 9.88
      - extracted core
    * - trim_span_low: fo at code 0 (MHz)
      - 9.7 or less
-     - 4.45
-     - 2.46
-     - 4.43
-     - 9.14
-     - 2.31
+     - 4.30
+     - 2.29
+     - 4.20
+     - 8.87
+     - 2.23
      - extracted core
    * - trim_span_high: fo at code 31 (MHz)
      - 10.3 or more
-     - 19.07
-     - 10.72
-     - 20.84
-     - 37.26
-     - 10.66
+     - 18.69
+     - 10.40
+     - 20.43
+     - 36.50
+     - 10.40
      - extracted core
    * - q_low: lowest Q over 32 codes
      - 0.6363 or more
      - 0.703
      - 0.693
      - 0.697
-     - 0.710
+     - 0.709
      - 0.692
      - extracted core
    * - q_high: highest Q over 32 codes
      - 0.7777 or less
      - 0.711
-     - 0.698
-     - 0.714
+     - 0.699
+     - 0.711
      - 0.727
      - 0.698
      - extracted core
    * - q_low_mismatch: lowest Q, 30 seeds, every code
      - 0.6363 or more
-     - 0.674
+     - 0.673 to 0.711
      -
      -
      -
@@ -159,7 +159,7 @@ signoff/pending.
      - extracted core
    * - q_high_mismatch: highest Q, 30 seeds, every code
      - 0.7777 or less
-     - 0.750
+     - 0.696 to 0.749
      -
      -
      -
@@ -167,19 +167,19 @@ signoff/pending.
      - extracted core
    * - thd: 400 mVpp at 2 MHz (dB)
      - -38 or less
-     - -48.2
-     - -44.8
-     - -45.9
-     - -41.0
-     - -47.7
+     - -48.6
+     - -46.7
+     - -46.2
+     - -41.5
+     - -48.7
      - extracted core
    * - thd_stretch (stretch, dB)
      - -46 or less
-     - -48.2
-     - -44.8 (missed)
-     - -45.9 (missed)
-     - -41.0 (missed)
-     - -47.7
+     - -48.6
+     - -46.7
+     - -46.2
+     - -41.5
+     - -48.7
      - extracted core
    * - noise: 10 kHz to 20 MHz at OUT (uVrms)
      - 300 or less
@@ -188,10 +188,10 @@ signoff/pending.
      - 154
      - 166
      - 201
-     - extracted core, .noise
+     - extracted core
    * - idd: supply current (mA)
      - 4 or less
-     - 3.79
+     - 3.85
      -
      -
      -
@@ -199,47 +199,47 @@ signoff/pending.
      - extracted core
    * - vcbuf_pm: codes 0, 15, 31 (deg)
      - 55 or more
-     - 93.7
-     - 95.3
-     - 103.7
-     - 93.4
-     - 95.1
+     - 65.8
+     - 68.3
+     - 74.0
+     - 64.0
+     - 68.0
      - extracted core
    * - vs_loop_pm: G1 to G3, codes 0, 15, 31, best (deg)
      - 45 or more
-     - 53.8
-     - 54.8
+     - 53.9
+     - 54.9
      - 57.9
      - 53.2
      - 54.6
      - extracted core
    * - main_tt, main: gain at 1 MHz less gain at 30 MHz (dB)
      - 18 to 20.5 at tt, 17 to 21.5
-     - 18.92
-     - 18.05
      - 18.60
-     - 19.23
-     - 18.17
+     - 18.61
+     - 18.40
+     - 18.93
+     - 18.59
      - extracted core
    * - model_fo: model fo against transistors (%)
      - 3 or less
      - 0.00
-     - 0.15
-     - 0.06
-     - 0.56
-     - 0.25
-     - model and extracted core
+     - 0.18
+     - 0.12
+     - 0.62
+     - 0.24
+     - model
    * - span_stretch_low (stretch): fo at code 0 (MHz)
-     - 7 or less at tt
-     - 4.49
+     - 7 or less
+     - 4.30
      -
      -
      -
      -
      - extracted core
    * - span_stretch_high (stretch): fo at code 31 (MHz)
-     - 14 or more at tt
-     - 18.80
+     - 14 or more
+     - 18.69
      -
      -
      -
@@ -256,79 +256,241 @@ signoff/pending.
    * - project: model_q, the model's Q
      - 0.6363 to 0.7777
      - 0.702
-     - 0.692
-     - 0.696
-     - 0.715
+     - 0.691
+     - 0.697
+     - 0.716
      - 0.691
      - model
-   * - project: fo_trimmed_mismatch_ends, 5 seeds (MHz)
+   * - project: fo_trimmed_mismatch_ends, 30 seeds (MHz)
      - 9.7 to 10.3
      -
-     - 9.79 to 10.18
+     - 9.77 to 10.19
      -
-     - 9.89 to 10.14
+     - 9.78 to 10.22
      -
      - extracted core
    * - project: q_low_mismatch_ends, 30 seeds, every code
      - 0.6363 or more
      -
-     - 0.658
+     - 0.657 to 0.702
      -
-     - 0.696
+     - 0.696 to 0.718
      -
      - extracted core
    * - project: q_high_mismatch_ends, 30 seeds, every code
      - 0.7777 or less
      -
-     - 0.738
+     - 0.685 to 0.738
      -
-     - 0.763
+     - 0.707 to 0.762
      -
      - extracted core
    * - project: thd_input_dc, IN 50 mV below and above VDD/2 (dB)
      - -38 or less
-     - -46.6, -49.2
-     - -48.0, -40.3
-     - -43.4, -47.9
-     - -39.4, -42.5
-     - -48.6, -42.9
+     - -47.1, -49.4
+     - -47.3, -41.9
+     - -43.6, -48.2
+     - -38.8, -43.2
+     - -49.3, -44.2
      - extracted core
    * - project: buffer_flatness to 20 MHz (dB)
      - 0.1 or less
-     - 0.078
-     - 0.070
-     - 0.071
-     - 0.1004 (missed)
-     - 0.082
+     - 0.0779
+     - 0.0698
+     - 0.0708
+     - 0.1005
+     - 0.0853
      - extracted core
    * - project: trim_step_max (%)
      - 5.5 or less
-     - 4.98
-     - 5.09
-     - 5.30
+     - 4.99
+     - 5.24
+     - 5.37
      - 4.87
-     - 5.26
+     - 5.34
      - extracted core
    * - project: trim_step_min (%)
      - 0.5 or more
-     - 4.60
-     - 4.35
-     - 4.66
-     - 4.38
-     - 4.49
+     - 4.69
+     - 4.43
+     - 5.07
+     - 4.44
+     - 4.46
      - extracted core
 
-The mismatch rows run 30 fixed seeds at tt, and 30 each at ss_hot and ff_cold, of which the fo row over
-mismatch judges the first five. Over every code and seed Q runs 0.674 to 0.750 at tt, 0.658 to 0.738 at ss_hot
-and 0.696 to 0.763 at ff_cold; the sigma of the highest Q over the seeds is 0.011 to 0.012. fo at the best code
-runs 9.75 to 10.23 MHz over all 90 seeds. With the larger VC buffer pair and tuning mirror (design notes, Room
-at both ends of the code map), code 0 at ff_cold lies below the window on every seed (8.83 MHz mean, sigma 0.25
-MHz, at most 9.38 MHz) and code 31 at ss_hot above it (10.39 MHz mean, sigma 0.085 MHz, at least 10.19 MHz).
-INS - VCM, the input's own offset, is within 0.3 mV of zero at every corner with no mismatch, and runs -8.0 to
-9.0 mV over the 90 seeds (sigma 4.1 mV). The core
-is 712 by 229 um (162,780 um2), with zero DRC errors
+The mismatch rows run 30 fixed seeds at tt, and 30 each at ss_hot and ff_cold. The sigma of the highest Q over
+the seeds is 0.012 to 0.013. fo at the best code runs 9.75 to 10.23 MHz over all 90 seeds. With the larger VC
+buffer pair and tuning mirror (design notes, Room at both ends of the code map), code 0 at ff_cold lies below
+the window on every seed (8.83 MHz mean, sigma 0.25 MHz, at most 9.38 MHz) and code 31 at ss_hot above it
+(10.39 MHz mean, sigma 0.085 MHz, at least 10.19 MHz), from the drift bench at those codes over the same
+seeds. INS - VCM, the input's own offset, is within 0.3 mV of zero at every corner with no mismatch, and runs
+-8.0 to 9.0 mV over the 90 seeds (sigma 4.1 mV). The core is 712 by 229 um (162,780 um2), with zero DRC errors
 in Magic's rules and the kit's KLayout deck and an LVS match (extracted layout). The supply current is the
-whole filter's at tt and its best code, from a transient; the bias current IBIAS is not counted.
+whole filter's at tt and its best code, from a transient, counting the fixture's IBIAS mirror; the bias
+current IBIAS itself is not counted.
+
+Tracking mode
+-------------
+
+With TRACK high, kolgmc_track sets VC and the code trims the loop's reference instead of the DAC. A master of
+two of G's unit slices sees a tapped res_high_po string's voltage, I_R times R(code), across its inputs, and an
+integrator holds its output current at I_CMP, so the loop holds G = I_CMP / (I_R R) = 1 / R(code). fo then
+follows 1 / (R C), so the code trims the product of R and C, which the process sets, and the loop holds it
+over temperature and supply. The taps are 2.8 % apart, so the best code lies within 1.4 % of 10 MHz. The string's
+pieces have a temperature coefficient of +0.23e-3/K in the kit's model, and the filter's Q falls slightly
+with temperature. A beta multiplier adds to I_CMP a current that rises with temperature and cancels both
+(design notes, Tracking mode). The loop's unity gain lies between 0.2 and 0.8 MHz.
+
+Trim once, at any temperature and supply in the range, with TRACK high. fo_track_drift gives the largest error
+from 10 MHz over -40 to 85 C and 3.0 to 3.6 V at the code found at 27 C and 3.3 V, for each corner's process,
+R and C. TRACK is static. After TRACK rises or falls, or after a step of four codes, VC settles within a tenth
+of a code's step in the time that vc_settling gives. That bench also holds TRACK halfway between the rails for
+30 us twice, and each mode then settles as from a rail, so nothing latches. The same bench starts the beta
+multiplier from rest at every TRACK rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - fs_hot
+     - Source
+   * - track_fo_trimmed, track_fo_fine: fo at the best code (MHz)
+     - 9.7 to 10.3; 9.85 to 10.15
+     - 10.11
+     - 9.88
+     - 9.97
+     - 10.12
+     - 10.02
+     - extracted core
+   * - track_spare_codes: best code
+     - 2 to 29
+     - 16
+     - 24
+     - 24
+     - 6
+     - 25
+     - extracted core
+   * - fo_track_drift: largest error from 10 MHz, -40 to 85 C and 3.0 to 3.6 V (%)
+     - 3 or less
+     - 1.35
+     - 1.53
+     - 1.53
+     - 1.56
+     - 0.70
+     - extracted core
+   * - fo's drift from its value at 27 C and 3.3 V (%)
+     -
+     - -0.25 to +0.24
+     - -0.31 to +0.94
+     - -0.31 to +0.94
+     - -0.21 to +0.45
+     - -0.17 to +0.32
+     - extracted core
+   * - track_q_low: lowest Q over 32 codes
+     - 0.6363 or more
+     - 0.704
+     - 0.693
+     - 0.699
+     - 0.720
+     - 0.691
+     - extracted core
+   * - track_q_high: highest Q over 32 codes
+     - 0.7777 or less
+     - 0.709
+     - 0.699
+     - 0.704
+     - 0.727
+     - 0.694
+     - extracted core
+   * - track_step_min: smallest code step (%)
+     - 0.5 or more
+     - 2.61
+     - 2.53
+     - 2.66
+     - 2.61
+     - 2.61
+     - extracted core
+   * - largest code step (%)
+     -
+     - 2.84
+     - 3.09
+     - 4.51
+     - 2.90
+     - 3.19
+     - extracted core
+   * - track_thd: THD, 400 mVpp at 2 MHz (dB)
+     - -38 or less
+     - -48.7
+     - -46.8
+     - -45.8
+     - -41.2
+     - -48.2
+     - extracted core
+   * - track_noise: output noise (uVrms)
+     - 300 or less
+     - 186
+     - 198
+     - 154
+     - 166
+     - 201
+     - extracted core
+   * - track_loop_pm: loop phase margin, codes 0, 15, 31 (deg)
+     - 60 or more
+     - 71.9
+     - 72.3
+     - 68.7
+     - 70.6
+     - 73.0
+     - extracted core
+   * - loop unity gain at the worst code (kHz)
+     -
+     - 570
+     - 453
+     - 556
+     - 756
+     - 455
+     - extracted core
+   * - track_idd_rise: supply current above TRACK low, each trimmed (mA)
+     - 0.3 or less
+     - 0.228
+     -
+     -
+     -
+     -
+     - extracted core
+   * - vc_settling: VC within a tenth of a step (us)
+     - 20 or less
+     - 6.7
+     - 7.8
+     -
+     -
+     -
+     - extracted core
+   * - track_fo_mismatch: fo at the best code, 30 seeds (MHz)
+     - 9.7 to 10.3
+     - 9.88 to 10.12
+     -
+     -
+     - 9.86 to 10.10
+     -
+     - extracted core
+   * - track_code_mismatch: best code, 30 seeds
+     - 1 to 30
+     - 13 to 20
+     -
+     -
+     - 3 to 9
+     -
+     - extracted core
+
+The supply current at tt, each mode at its own best code (idd bench): 3.85 mA with TRACK low and
+4.07 mA with TRACK high. The crossing runs (``make crossings``) and the headroom bench have not been
+run with TRACK high, and the crossing runs in their note predate the tracking block.
 
 Trim over 100 mismatch seeds
 ----------------------------
@@ -395,42 +557,39 @@ dB). No row of the specification judges these points.
 fo against temperature and supply
 ---------------------------------
 
-At a fixed code fo falls as the quads' mobility falls with temperature, and rises with VDD, because the DAC's
-string divides VDD. The figures below come from ``make drift`` on commit 8b2656a (Drift note): the whole
-filter on transistors with the extracted core, on the tt process with R and C typical, at code 17. That is the
-best code which the same bench finds at 3.3 V and 27 C, where it gives 9.903 MHz, and each point is one AC run
-at that code.
+With TRACK low, fo at a fixed code falls as the quads' mobility falls with temperature, and rises with VDD,
+because the DAC's string divides VDD. With TRACK high the loop holds G at the string's conductance and fo
+stays put. The figures below come from ``make drift`` on commit 4f2641a (Drift note): the whole filter on
+transistors with the extracted core, on the tt process with R and C typical, each mode at its own best code at
+3.3 V and 27 C, one AC run a point.
 
 .. list-table::
    :header-rows: 1
 
-   * - fo's coefficient at code 17, tt
-     - Fitted over
-     - Value (transistors, extracted core)
-     - fo at the ends (MHz)
-   * - Temperature, at 3.3 V
-     - 10 to 50 C
-     - -0.506 %/K
-     -
-   * - Temperature, at 3.3 V
-     - -40 to 85 C
-     - -0.550 %/K
-     - 14.64 at -40 C, 7.51 at 85 C
-   * - Supply, at 27 C
-     - 3.15 to 3.45 V
-     - +49.4 %/V
-     -
-   * - Supply, at 27 C
-     - 3.00 to 3.60 V
-     - +49.2 %/V
-     - 8.44 at 3.0 V, 11.36 at 3.6 V
+   * - Mode, code
+     - fo at 27 C, 3.3 V (MHz)
+     - -40 C, 85 C (MHz)
+     - 3.0 V, 3.6 V (MHz)
+     - Coefficients over -40 to 85 C and 3.0 to 3.6 V
+   * - TRACK low, code 18
+     - 10.093
+     - 14.966, 7.628
+     - 8.606, 11.557
+     - -0.555 %/K, +48.7 %/V
+   * - TRACK high, code 16
+     - 10.112
+     - 10.123, 10.108
+     - 10.100, 10.130
+     - -0.001 %/K, +0.51 %/V
 
-Each coefficient is the slope of a straight line through the points in its range, over the line's value at
-27 C or 3.3 V. Q stays within 0.704 to 0.709 over all of these points.
+Each coefficient is the slope of a straight line through the points, over the line's value at 27 C or 3.3 V.
+Q stays within 0.703 to 0.711 over all of these points. The fo_track_drift rows (Tracking mode) cover the
+other process, R and C corners in the tracking mode.
 
-The trim is found at the operating temperature and supply, and must be found again when either has moved far
-enough to take fo out of the 9.7 to 10.3 MHz window. With the coefficients around 27 C and 3.3 V, and fo
-drifting toward the nearer edge, that happens after:
+With TRACK low the trim is found at the operating temperature and supply, and must be found again when either
+has moved far enough to take fo out of the 9.7 to 10.3 MHz window. With the coefficients around 27 C and
+3.3 V (-0.510 %/K over 10 to 50 C, +48.7 %/V over 3.15 to 3.45 V), and fo drifting toward the nearer edge,
+that happens after:
 
 .. list-table::
    :header-rows: 1
@@ -440,17 +599,16 @@ drifting toward the nearer edge, that happens after:
      - Supply
    * - 10 MHz, the window's centre
      - 5.9 K
-     - 61 mV
-   * - 2.43 % off 10 MHz, the edge of tt's half step (the steps either side of code 17 are 4.83 % and 4.87 %)
-     - 1.1 K
-     - 11 mV
+     - 62 mV
+   * - 2.49 % off 10 MHz, the edge of this code's half step
+     - 1.0 K
+     - 10 mV
    * - 2.75 % off 10 MHz, the edge of the largest half step that trim_step_max (5.5 %) allows
      - 0.5 K
      - 5.1 mV
 
-A receiver that trims once at start-up therefore needs a new search after a change of a few kelvin or a few
-tens of millivolts. A tuning that tracks temperature and supply is not part of this design (design review,
-Review of the drawn core, R17).
+A receiver that trims once at start-up with TRACK low therefore needs a new search after a change of a few
+kelvin or a few tens of millivolts. With TRACK high, one trim holds over the whole range.
 
 .. image:: drift.png
 

@@ -1030,12 +1030,13 @@ below are from the schematic with the core extracted, at tt unless stated.
   85 C), the string's +0.23e-3/K and Q falling with temperature. A beta multiplier, whose current rises with
   temperature as 1 / (mu R^2), now adds 1.7 uA to I_CMP's 10 uA, and G rises with temperature by as much. Its
   start-up device pulls the PMOS diode down while the multiplier rests, and the settle bench starts it from
-  rest at every TRACK rise. The drift at the trimmed code fell to -0.3 to +0.8 % over -40 to 85 C and 3.0 to
-  3.6 V at tt, ss_hot, ff_cold and fs_hot, and fo_track_drift, which also counts the half step, reads 0.5 to
-  1.3 %.
+  rest at every TRACK rise. The drift at the trimmed code fell to -0.3 to +0.9 % over -40 to 85 C and 3.0 to
+  3.6 V at the five corners, and fo_track_drift, which also counts the half step, reads 0.70 to 1.56 % (the
+  sign-off run of .ci/run, extracted core).
 - The master first ran its V_S pairs' tails at G's current, and the tracking mode cost 0.37 mA more than the
   DAC mode. Its V_S loop only has to follow the tracking loop, so the tails run at half, and the followers and
-  their NLS copies at half size and current; the rise is 0.21 mA at tt.
+  their NLS copies at half size and current; the rise is 0.21 mA at tt, and 0.23 mA once the master's copy
+  of the tuning current became a full copy of the 60/6 mirror for its match.
 - The R and C spread and the steps. Without mismatch the best code ran from 4 (ff_cold) to 28 (fs_hot) with
   steps of 2.2 %, but over 30 seeds at ff_cold the best code spread from 0 to 9 (sigma 2.3 codes, about 5 % of
   fo), and one seed trimmed at code 0. A deck with mismatch in one block at a time put most of one seed's shift

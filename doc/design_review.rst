@@ -235,8 +235,11 @@ to R22 and three lesser notes. The last column names what covers each case in th
      - About 1 % of fast-cold dies cannot be trimmed
      - A larger VC buffer pair and load (40/4 and 10/5) and tuning mirror (60/6), and the taps re-placed on
        new probe curves with more room at both ends.
-     - fo_trimmed_mismatch_ends over 30 seeds at ff_cold and ss_hot; the spread of code 0 at ff_cold and
-       code 31 at ss_hot and fs_hot over 30 seeds (Code map's room note)
+     - fo_trimmed_mismatch_ends over 30 seeds at ff_cold and ss_hot; the drift bench at code 0 (ff_cold) and
+       code 31 (ss_hot, fs_hot) over the sign-off's 30 seeds: 8.83 MHz mean with sigma 0.249 MHz, so 9.95 MHz
+       at 4.5 sigma, and 10.00 MHz at 4.5 sigma below code 31's mean at both slow corners (design notes, Room
+       at both ends of the code map); a second draw of 30 seeds reaches 10.35 MHz at 4.5 sigma
+       (signoff/pending, r19_fresh_draw)
    * - R20
      - At a fixed code fo moves -0.55 %/K and +49 %/V, so a trim holds for a few kelvin or tens of millivolts.
      - A receiver that trims once leaves its channel
@@ -247,7 +250,8 @@ to R22 and three lesser notes. The last column names what covers each case in th
        3.0 to 3.6 V); the tracking rows track_fo_trimmed, track_fo_fine, track_spare_codes, track_q_low,
        track_q_high, track_thd, track_noise, track_loop_pm at every locked corner and track_idd_rise at tt;
        vc_settling at tt and ss_hot; track_fo_mismatch and track_code_mismatch over 30 seeds at tt and
-       ff_cold; make drift in both modes (Drift note)
+       ff_cold; make drift in both modes (Drift note), where fo at tt's trimmed code moves by 0.18 % at most
+       with TRACK high against 48 % with TRACK low
    * - R21
      - THD and the input's DC range hold only with no mismatch: over 10 seeds at ff_cold THD spans -44.4 to
        -38.3 dB, and with IN 50 mV low -39.9 to -36.4 dB.

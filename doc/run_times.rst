@@ -1,6 +1,21 @@
 Run times
 =========
 
+``.ci/run`` on a clean clone of commit f42ac7f (the tracking mode, an empty HOME, the shared folder beside
+it) took 48.5 minutes of wall time on 8 cores and exited 0 (the spec check 2596 s, the faults check 249 s, the
+core's configuration about 1 minute): kolgmc SIGNOFF OPEN with buffer_flatness pending, kolgmc_core SIGNOFF
+PASS. The commit after it changed the documents and added one row to the pending list. The tracking mode's rows add the trim,
+thd, noise, trackloop and trackdrift benches at five corners with TRACK high, idd at tt, settle at tt and
+ss_hot, and the search bench over 30 seeds at tt and ff_cold; the fo row over mismatch at the two end corners now
+judges all 30 seeds, which the Q rows run anyway. The time is over the 45 minutes that the tracking mode's issue
+allows (signoff/pending, ci_time). The search that every bench makes for its best code now runs five codes on a regular map instead of
+twelve.
+
+An earlier ``.ci/run`` on a clean clone of commit 45ea98b, beside ``make drift`` and several single-seed decks,
+took 53.3 minutes (the spec check 2872 s, the faults check 309 s) and exited 1: on the draw that the tracking
+block's first placement gave, q_high_mismatch and q_high_mismatch_ends missed (design notes, Mismatch draws
+and the tracking block).
+
 ``signoff run signoff/kolgmc.toml`` on the tree of commit 8b2656a (the level shift of two NMOS overdrives and
 the quiet bias) took 43.4 minutes of wall time and 203 CPU-minutes on 8 cores, beside ``make crossings``,
 ``make headroom``, ``make drift`` and ten thd runs of the earlier tree, so the wall time says little. The spec

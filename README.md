@@ -13,6 +13,12 @@ centres Q at 0.707 against the transconductors' excess phase, with a 171 fF trim
 the extra load that node A carries. Q does not move with the code. The core (G1, G2, G3, C1, C2) is drawn,
 with the capacitor array between the transconductors, and every filter bench simulates its extracted netlist.
 
+With TRACK high, kolgmc_track sets VC in place of the DAC. A master of two of G's unit slices is held by an
+integrator at the conductance of a tapped res_high_po string, so the code trims only the product of R and C,
+and a beta multiplier's current cancels what temperature leaves. One trim then holds fo within about 1 % over
+-40 to 85 C and 3.0 to 3.6 V, where with TRACK low fo moves -0.55 %/K and +49 %/V at a fixed code. Every locked
+row is judged with TRACK low, and the tracking mode has project rows of its own at every corner.
+
 ```
  T[4:0] --> dac --VCRAW--> track --VCSEL--> vcbuf --VC--> itune --NLS--> follower sinks of G1, G2, G3
  TRACK, T[4:0] ----------> track (master, string, loop) <--PTUNE-- itune
@@ -27,65 +33,83 @@ with the capacitor array between the transconductors, and every filter bench sim
 
 ## Results
 
-Each cell gives two figures. The first is from `signoff run signoff/kolgmc.toml` and `signoff run
-signoff/kolgmc_core.toml` on the tree of commit 8b2656a: the whole filter simulated with the core (G1, G2,
-G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included, and every other block as
-schematic with its junction and wire-load estimates. The second, in brackets, is the design before the level
-shift and bias rework of the review's R14 to R16, from the sign-off run on the tree of commit 776d7ed; its
-THD with IN 50 mV off VDD/2 comes from the thd bench run on a copy of commit 4fc4785 (design notes, Common mode,
-bias noise and the input's DC range). The two model rows come from the model bench of the same sign-off run.
+The figures are from the sign-off run that `.ci/run` made on a clean clone of commit f42ac7f: the whole filter
+simulated with the core (G1, G2, G3, C1, C2) drawn and extracted by Magic, wiring and well junctions included,
+and every other block as schematic with its junction and wire-load estimates. Every locked row is judged with
+TRACK low. The two model rows come from the model bench of the same run, and the core's Q from `signoff run
+signoff/kolgmc_core.toml` in it.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| fo at the best code (MHz) | 9.7 to 10.3 | 9.90 (9.96) | 10.23 (10.22) | 10.01 (10.04) | 10.05 (10.14) | 10.14 (10.21) | met |
-| fo at code 0 (MHz) | 9.7 or less | 4.45 (4.49) | 2.46 (2.48) | 4.43 (4.46) | 9.14 (9.23) | 2.31 (2.34) | met |
-| fo at code 31 (MHz) | 10.3 or more | 19.07 (18.80) | 10.72 (10.68) | 20.84 (20.13) | 37.26 (35.67) | 10.66 (10.73) | met |
-| lowest Q over 32 codes | 0.6363 or more | 0.703 (0.703) | 0.693 (0.696) | 0.697 (0.692) | 0.710 (0.700) | 0.692 (0.696) | met |
-| highest Q over 32 codes | 0.7777 or less | 0.711 (0.717) | 0.698 (0.704) | 0.714 (0.710) | 0.727 (0.733) | 0.698 (0.704) | met |
-| Q over 30 mismatch seeds, every code | 0.6363 to 0.7777 | 0.674 to 0.750 (0.697 to 0.764) | 0.658 to 0.738 (0.683 to 0.752) | | 0.696 to 0.763 (0.696 to 0.774) | | met |
-| fo at the best code, 5 seeds each at ss_hot and ff_cold (MHz) | 9.7 to 10.3 | | 9.79 to 10.18 (9.77 to 10.13) | | 9.89 to 10.14 (9.76 to 10.21) | | met |
-| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -48.2 (-45.5) | -44.8 (-38.6) | -45.9 (-41.0) | -41.0 (-39.4) | -47.7 (-47.7) | met |
-| project: THD with IN at VDD/2 - 50 mV, + 50 mV (dB) | -38 or less | -46.6, -49.2 (-44.5, -46.3) | -48.0, -40.3 (-45.3, -35.1) | -43.4, -47.9 (-40.0, -41.7) | -39.4, -42.5 (-37.9, -40.7) | -48.6, -42.9 (-44.9, -45.9) | met |
-| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 186 (222) | 198 (237) | 154 (183) | 166 (195) | 201 (238) | met |
-| supply current at 3.3 V (mA) | 4 or less | 3.79 (3.46) | | | | | met |
-| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 93.7 (93.7) | 95.3 (95.0) | 103.7 (103.4) | 93.4 (93.3) | 95.1 (95.1) | met |
-| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 53.8 (53.2) | 54.8 (54.3) | 57.9 (57.4) | 53.2 (52.4) | 54.6 (54.2) | met |
-| V_S loop unity gain at the best code, slowest transconductor (MHz) | 100 or more (design review, DR7) | 56.2 (56.8) | 69.4 (70.3) | 57.2 (57.7) | 45.1 (45.5) | 68.9 (68.4) | below target, pending |
-| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 18.92 (19.10) | 18.05 (18.42) | 18.60 (18.77) | 19.23 (19.28) | 18.17 (18.46) | met |
-| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.713 (0.713) | 0.699 (0.699) | 0.705 (0.705) | 0.732 (0.732) | 0.701 (0.701) | met |
-| model fo against transistors (%) | 3 or less | 0.00 | 0.15 | 0.06 | 0.56 | 0.25 | met (model) |
-| project: model's Q | 0.6363 to 0.7777 | 0.702 | 0.692 | 0.696 | 0.715 | 0.691 | met (model) |
-| project: largest code step (%) | 5.5 or less | 4.98 (4.93) | 5.09 (5.07) | 5.30 (5.25) | 4.87 (4.82) | 5.26 (5.23) | met |
-| project: smallest code step (%) | 0.5 or more | 4.60 (3.92) | 4.35 (4.31) | 4.66 (3.77) | 4.38 (2.75) | 4.49 (4.45) | met |
-| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.078 (0.095) | 0.070 (0.105) | 0.071 (0.093) | 0.1004 (0.179) | 0.082 (0.114) | missed at ff_cold, pending |
-| stretch: THD (dB) | -46 or less | -48.2 | -44.8 | -45.9 | -41.0 | -47.7 | missed at three corners |
-| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.45 to 19.07 | | | | | met |
+| fo at the best code (MHz) | 9.7 to 10.3 | 10.09 | 9.90 | 10.12 | 10.21 | 9.88 | met |
+| fo at code 0 (MHz) | 9.7 or less | 4.30 | 2.29 | 4.20 | 8.87 | 2.23 | met |
+| fo at code 31 (MHz) | 10.3 or more | 18.69 | 10.40 | 20.43 | 36.50 | 10.40 | met |
+| lowest Q over 32 codes | 0.6363 or more | 0.703 | 0.693 | 0.697 | 0.709 | 0.692 | met |
+| highest Q over 32 codes | 0.7777 or less | 0.711 | 0.699 | 0.711 | 0.727 | 0.698 | met |
+| Q over 30 mismatch seeds, every code | 0.6363 to 0.7777 | 0.673 to 0.749 | 0.657 to 0.738 |  | 0.696 to 0.762 |  | met |
+| project: fo at the best code, 30 seeds each at ss_hot and ff_cold (MHz) | 9.7 to 10.3 |  | 9.77 to 10.19 |  | 9.78 to 10.22 |  | met |
+| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -48.6 | -46.7 | -46.2 | -41.5 | -48.7 | met |
+| project: THD with IN at VDD/2 - 50 mV, + 50 mV (dB) | -38 or less | -47.1, -49.4 | -47.3, -41.9 | -43.6, -48.2 | -38.8, -43.2 | -49.3, -44.2 | met |
+| output noise, 10 kHz to 20 MHz (uVrms) | 300 or less | 186 | 198 | 154 | 166 | 201 | met |
+| supply current at 3.3 V (mA) | 4 or less | 3.85 |  |  |  |  | met |
+| vcbuf phase margin, codes 0, 15, 31 (deg) | 55 or more | 65.8 | 68.3 | 74.0 | 64.0 | 68.0 | met |
+| V_S loop phase margin, codes 0, 15, 31 and best (deg) | 45 or more | 53.9 | 54.9 | 57.9 | 53.2 | 54.6 | met |
+| V_S loop unity gain at the best code, slowest transconductor (MHz) | 100 or more (design review, DR7) | 57.6 | 66.7 | 58.0 | 46.2 | 67.0 | below target, pending |
+| main: gain at 1 MHz less gain at 30 MHz (dB) | 18 to 20.5 at tt, 17 to 21.5 | 18.60 | 18.61 | 18.40 | 18.93 | 18.59 | met |
+| core Q, drawn core extracted (kolgmc_core) | 0.6363 to 0.7777 | 0.713 | 0.699 | 0.705 | 0.732 | 0.701 | met |
+| model fo against transistors (%) | 3 or less | 0.00 | 0.18 | 0.12 | 0.62 | 0.24 | met (model) |
+| project: model's Q | 0.6363 to 0.7777 | 0.702 | 0.691 | 0.697 | 0.716 | 0.691 | met (model) |
+| project: largest code step (%) | 5.5 or less | 4.99 | 5.24 | 5.37 | 4.87 | 5.34 | met |
+| project: smallest code step (%) | 0.5 or more | 4.69 | 4.43 | 5.07 | 4.44 | 4.46 | met |
+| project: buffer flatness to 20 MHz (dB) | 0.1 or less | 0.0779 | 0.0698 | 0.0708 | 0.1005 | 0.0853 | missed at ff_cold, pending |
+| stretch: THD (dB) | -46 or less | -48.6 | -46.7 | -46.2 | -41.5 | -48.7 | stretch |
+| stretch: span at tt (MHz) | 7 or less and 14 or more | 4.30 to 18.69 |  |  |  |  | met |
+
+With TRACK high (the project's rows, fixture parameter track = 1):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| fo at the best code (MHz) | 9.7 to 10.3; 9.85 to 10.15 | 10.11 | 9.88 | 9.97 | 10.12 | 10.02 | met |
+| best code, two spare at each end | 2 to 29 | 16 | 24 | 24 | 6 | 25 | met |
+| fo_track_drift: largest error from 10 MHz, -40 to 85 C and 3.0 to 3.6 V (%) | 3 or less | 1.35 | 1.53 | 1.53 | 1.56 | 0.70 | met |
+| lowest, highest Q over 32 codes | 0.6363 to 0.7777 | 0.704, 0.709 | 0.693, 0.699 | 0.699, 0.704 | 0.720, 0.727 | 0.691, 0.694 | met |
+| THD, 400 mVpp at 2 MHz (dB) | -38 or less | -48.7 | -46.8 | -45.8 | -41.2 | -48.2 | met |
+| output noise (uVrms) | 300 or less | 186 | 198 | 154 | 166 | 201 | met |
+| loop phase margin, codes 0, 15, 31 (deg) | 60 or more | 71.9 | 72.3 | 68.7 | 70.6 | 73.0 | met |
+| supply current above TRACK low, each trimmed (mA) | 0.3 or less | 0.228 |  |  |  |  | met |
+| VC settled to a tenth of a step after a 4-code step or a TRACK change (us) | 20 or less | 6.7 | 7.8 |  |  |  | met |
+| fo at the best code, 30 seeds (MHz) | 9.7 to 10.3 | 9.88 to 10.12 |  |  | 9.86 to 10.10 |  | met |
+| best code, 30 seeds | 1 to 30 | 13 to 20 |  |  | 3 to 9 |  | met |
+
+fo's drift at the trimmed code, from `make drift` on commit 4f2641a (tt, transistors with the extracted core,
+doc/drift.rst):
+
+| mode | code | fo at 27 C, 3.3 V (MHz) | -40 C, 85 C (MHz) | 3.0 V, 3.6 V (MHz) |
+|---|---|---|---|---|
+| TRACK low | 18 | 10.093 | 14.966, 7.628 | 8.606, 11.557 |
+| TRACK high | 16 | 10.112 | 10.123, 10.108 | 10.100, 10.130 |
+
+The supply current at tt, each mode at its own best code, is 3.85 mA with TRACK low and 4.07 mA
+with TRACK high.
 
 The input level shift is an NMOS follower and a diode-connected NMOS in one p-well, so the shift D is the
-difference of two overdrives with no threshold in it. It rises with temperature, as the NMOS stack's needs do,
-and no longer rises where the PMOS is slow, which put the common mode too high at ss_hot and sf_hot. The
-common mode now sits 0.25 to 0.41 V above VDD/2, and THD holds -38 dB with IN's DC level anywhere within 50 mV
-of VDD/2 at every corner (the project row thd_input_dc), and at VDD/2 at every crossing run. VCM comes from a
-quarter-size replica of that chain, built of the same unit devices, so INS - VCM is within 0.3 mV with no
-mismatch (sigma 4.1 mV over 90 seeds). The bias block and the tuning mirror filter their reference gates
-behind cascodes, and the benches' IBIAS comes from a transistor mirror with its noise. The output noise is 154
-to 201 uVrms, against 183 to 238 uVrms before with a noiseless IBIAS. The supply current rises to 3.79 mA: the
-input chain runs at 1.3 mA, and the VCM replica at 0.33 mA against the old chain's 0.74 mA. The cascode bias's
-triode device went from 0.9 to 0.8 um for G3's mirror at ff_cold, where THD with IN 50 mV low is the tightest
-point (-39.4 dB). The drawn core is 712 by 229 um (162,780 um2), with zero DRC errors in Magic's rules and the
-kit's KLayout deck and an LVS match. The three planted faults are caught: a vcbuf Miller capacitor drawn as
-one unit (vcbuf_pm), G1 typed out and drawn with seven slices in place of eleven (the model's Q, model_q), and
-an unconnected row of capacitor units in the layout script (LVS).
+difference of two overdrives with no threshold in it. The common mode sits 0.25 to 0.41 V above VDD/2, and THD
+holds -38 dB with IN's DC level anywhere within 50 mV of VDD/2 at every corner (the project row
+thd_input_dc). VCM comes from a quarter-size replica of that chain, built of the same unit devices, so INS - VCM
+is within 0.3 mV with no mismatch (sigma 4.1 mV over 90 seeds). The bias block and the
+tuning mirror filter their reference gates behind cascodes, and the benches' IBIAS comes from a transistor
+mirror with its noise. The VC buffer's pair (40/4) and load (10/5) and the tuning mirror (60/6) are large, so
+that their offsets leave the code map room at both ends over mismatch (design review R19). The drawn core is
+712 by 229 um (162,780 um2), with zero DRC errors in Magic's rules and the kit's KLayout deck and an LVS match.
+The three planted faults are caught: a vcbuf Miller capacitor drawn as one unit (vcbuf_pm), G1 typed out and
+drawn with seven slices in place of eleven (the model's Q, model_q), and an unconnected row of capacitor units
+in the layout script (LVS).
 
 The behavioural model (kolgmc/model.py) writes the biquad's node equations with G1, G2, G3, each node's
 conductance and capacitance and each transconductor's excess phase, all from the model bench's block
-simulations of the extracted core and of the blocks around it at the same corner and code. The two model rows
-above come from the model bench in the same sign-off run. fo's drift at a fixed code is recorded on
-transistors by `make drift` (doc/drift.rst) in both modes, each at its own best code at tt. It is -0.55 %/K
-and +49 %/V with the code on the DAC, and within 0.2 % over -40 to 85 C and 3.0 to 3.6 V with TRACK high. The
-longer records (THD against amplitude and frequency, fo and Q over temperature and supply from the model,
-100 mismatch seeds) in doc/records.rst were made on the core before its redraw (commit 0822a5d) and have not
-been run since.
+simulations of the extracted core and of the blocks around it at the same corner and code. The longer records
+(THD against amplitude and frequency, fo and Q over temperature and supply from the model, 100 mismatch seeds)
+in doc/records.rst were made on the core before its redraw (commit 0822a5d) and have not been run since.
 
 ![layout](doc/layout.png)
 
