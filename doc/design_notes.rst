@@ -1012,7 +1012,7 @@ below are from the schematic with the core extracted, at tt unless stated.
 
 - The reference's temperature coefficient. In the kit's active model res_high_po's heads have no temperature
   coefficient and its body has +0.514e-3/K, so the shortest pieces, whose heads carry the largest share, give
-  +0.228e-3/K. There is no resistor of opposite sign to mix in: res_xhigh_po's body coefficient (-2.5e-3/K in
+  +0.22 to +0.24e-3/K. There is no resistor of opposite sign to mix in: res_xhigh_po's body coefficient (-2.5e-3/K in
   its card) is lost in ngspice, because the body is a voltage-dependent resistor, and a mix that looked flat in
   simulation would not be flat on silicon. Three xhigh pieces showed it (195.3, 196.6 and 193.0 Ohm at -40, 27
   and 85 C, heads only).
@@ -1039,8 +1039,8 @@ below are from the schematic with the core extracted, at tt unless stated.
   of the tuning current became a full copy of the 60/6 mirror for its match.
 - The R and C spread and the steps. Without mismatch the best code ran from 4 (ff_cold) to 28 (fs_hot) with
   steps of 2.2 %, but over 30 seeds at ff_cold the best code spread from 0 to 9 (sigma 2.3 codes, about 5 % of
-  fo), and one seed trimmed at code 0. A deck with mismatch in one block at a time put most of one seed's shift
-  in the core's transconductors, whose overdrive is lowest at ff_cold, and little in the loop. The steps are
+  fo), and one seed trimmed at code 0. A deck with mismatch in one block at a time (plain ngspice, whose draws differ from
+  signoff's) put most of one die's shift in the core's transconductors, whose overdrive is lowest at ff_cold, and little in the loop. The steps are
   now 2.8 %, the most that keeps fo within 10 MHz +-1.5 % at the best code, and the best code runs from 6
   (ff_cold) to 25 (fs_hot) with six codes to spare at each end. At ss_cold the lowest codes step by up to
   4.6 %, where the master's input reaches 0.31 V at its lowest overdrive; the best codes there lie above 20.

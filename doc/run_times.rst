@@ -4,7 +4,9 @@ Run times
 ``.ci/run`` on a clean clone of commit f42ac7f (the tracking mode, an empty HOME, the shared folder beside
 it) took 48.5 minutes of wall time on 8 cores and exited 0 (the spec check 2596 s, the faults check 249 s, the
 core's configuration about 1 minute): kolgmc SIGNOFF OPEN with buffer_flatness pending, kolgmc_core SIGNOFF
-PASS. The commit after it changed the documents and added one row to the pending list. The tracking mode's rows add the trim,
+PASS. A second ``.ci/run`` on a clean clone of commit 72a57f7, which changed the documents and added one row
+to the pending list, took 48.1 minutes (the spec check 2461 s, the faults check 359 s) and exited 0 with the
+same verdicts. The tracking mode's rows add the trim,
 thd, noise, trackloop and trackdrift benches at five corners with TRACK high, idd at tt, settle at tt and
 ss_hot, and the search bench over 30 seeds at tt and ff_cold; the fo row over mismatch at the two end corners now
 judges all 30 seeds, which the Q rows run anyway. The time is over the 45 minutes that the tracking mode's issue
