@@ -122,8 +122,8 @@ def run(deck, name, params=None, netlist=None, levels=LEVELS, body=None, fixture
 # Newton's method finds the whole filter's operating point directly from the levels of the middle code,
 # where from its own starting point it needs gmin or source stepping at every code, which took ten times as
 # long as the AC run itself. The guess holds every net of kolgmc_top and its blocks, and the fixture's bias
-# and output nets, but not the inner nets of the DAC's and the tracking loop's tap trees: they follow the code's switches, and with them Newton's
-# method failed again at most codes.
+# and output nets, but not the inner nets of the DAC's and the tracking loop's tap trees: they follow the
+# code's switches, and with them Newton's method failed again at most codes.
 GUESS_CODE = 15
 GUESS_FIXTURE_NETS = ("ibias", "out")
 SWITCHED = ("xtop.xdac.", "xtop.xtrack.xref.")

@@ -4,6 +4,7 @@ import math
 import os
 import sys
 
+from highpo import HEAD_SHEET, HEAD_WIDTH_GAIN, LENGTH_GAIN, SHEET, WIDTH_LOSS
 from taptree import TAPS, mos, selector
 
 # TAP PLACEMENT
@@ -38,11 +39,8 @@ REPLICA_UNITS = 10  # M11 units; the string current then sits near the VT curren
 
 # Lengths are solved against the kit model, which adds one head resistance
 # per device and 0.247 um to the drawn body length.
-SHEET = 325.0
-HEAD_SHEET = 345.8312
-BODY_WIDTH = RES_WIDTH - 0.001
-HEAD_OHMS = HEAD_SHEET / (BODY_WIDTH + 0.1558)
-LENGTH_GAIN = 0.247
+BODY_WIDTH = RES_WIDTH - WIDTH_LOSS
+HEAD_OHMS = HEAD_SHEET / (BODY_WIDTH + HEAD_WIDTH_GAIN)
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "kolgmc_dac.spice")
 

@@ -3,6 +3,7 @@
 
 from pathlib import Path
 
+import highpo
 from taptree import TAPS, selector
 
 HERE = Path(__file__).resolve().parent
@@ -18,14 +19,9 @@ STEP = 1.028
 BOTTOM_OHMS = 13190.0
 BOTTOM_PIECES = 32
 
-# Kit model of res_high_po, nominal: one head of 345.8312 Ohm/sq over w + 0.1558 and a body of 325 Ohm/sq
-# over w - 0.001 and l + 0.247
-HEAD_SHEET = 345.8312
-SHEET = 325.0
-
 
 def ohms(width):
-    return HEAD_SHEET / (width - 0.001 + 0.1558) + SHEET * (LENGTH + 0.247) / (width - 0.001)
+    return highpo.ohms(width, LENGTH)
 
 
 def width_for(target):
