@@ -16,6 +16,8 @@ destroy all
 alter @v.xtop.vdrive_b[acmag] = 0
 
 * NOISE AT EACH OUTPUT OF THE CHAINS
+* The KLU solver of the sign-off's options has no noise analysis in ngspice; Sparse 1.3 takes the rest of the deck
+option sparse
 noise v(xtop.ins) vsig dec 10 10k 30meg
 setplot noise1
 wrdata chain_noise_input_chain.txt onoise_spectrum

@@ -58,6 +58,8 @@ foreach port vins va vb vvcm vnls
 end
 
 * NOISE CURRENTS INTO A AND B
+* The KLU solver of the sign-off's options has no noise analysis in ngspice; Sparse 1.3 takes the rest of the deck
+option sparse
 noise v(sa) vins dec 10 10k 30meg 1
 setplot noise1
 write noise_a.raw
