@@ -1057,3 +1057,13 @@ NG and NC brought out to it), and kolgmc_top places it and kolgmc_track after ev
 seed 29 gives the old draw back to four digits (4.292 MHz and Q 0.718 at code 0, tt). The other draw stays on
 the pending list: Q's room over mismatch at code 0 is thin, which design review R18 traces to Q resting on
 the transconductors' lag.
+
+Sign-off time
+-------------
+
+With the tracking mode's rows the clean-clone sign-off took 48.1 to 48.5 minutes on 8 cores, over the 45 that
+we allow. About 40 % of the spec check was the trim bench over 90 mismatch seeds, 32 AC sweeps each, and most
+of an AC sweep's time went into ngspice's Sparse 1.3 solver on the extracted core's parasitics. With KLU as
+the solver a trim deck takes half the time and its responses move by less than 3e-7, and the sign-off took
+32.5 minutes (Run times). KLU has no noise analysis in ngspice, so each deck with a .noise line switches
+back to Sparse 1.3 ahead of it.

@@ -1,6 +1,16 @@
 Run times
 =========
 
+``.ci/run`` on a clean clone of commit 4341e87 (an empty HOME, the shared folder beside it) took 32.5 minutes
+of wall time on 8 cores and exited 0: the spec check 1670 s, the faults check 228 s, 129 tests and the core's
+configuration about a minute. kolgmc was SIGNOFF OPEN with buffer_flatness pending and kolgmc_core SIGNOFF
+PASS. The commit made KLU ngspice's linear solver for every sign-off run. A trim deck of 32 AC sweeps on the
+extracted core took 21 s against 42 s with Sparse 1.3 (one deck alone on the host, seed 29 at tt), with every
+point of its responses within 3e-7 of the other, and the thd transient at tt took about a fifth less with the
+same THD to five digits. Every figure of the README's tables came out equal, to the digits printed there, to
+those of the run of f42ac7f. KLU has no noise analysis in ngspice, so the noise bench and the model's decks
+switch to Sparse 1.3 ahead of their .noise lines.
+
 ``.ci/run`` on a clean clone of commit f42ac7f (the tracking mode, an empty HOME, the shared folder beside
 it) took 48.5 minutes of wall time on 8 cores and exited 0 (the spec check 2596 s, the faults check 249 s, the
 core's configuration about 1 minute): kolgmc SIGNOFF OPEN with buffer_flatness pending, kolgmc_core SIGNOFF
