@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from highpo import HEAD_SHEET, HEAD_WIDTH_GAIN, LENGTH_GAIN, SHEET, WIDTH_LOSS
+import highpo
 from taptree import TAPS, mos, selector
 
 # TAP PLACEMENT
@@ -36,11 +36,6 @@ STRING_OHMS = 720e3  # V_R to VDD at 325 Ohm/sq, 4.7 uA at ff_cold
 RES_WIDTH = 1.41
 MAX_LENGTH = 200.0
 REPLICA_UNITS = 10  # M11 units; the string current then sits near the VT current density
-
-# Lengths are solved against the kit model, which adds one head resistance
-# per device and 0.247 um to the drawn body length.
-BODY_WIDTH = RES_WIDTH - WIDTH_LOSS
-HEAD_OHMS = HEAD_SHEET / (BODY_WIDTH + HEAD_WIDTH_GAIN)
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "kolgmc_dac.spice")
 
@@ -105,7 +100,7 @@ def tap_ratios():
 
 
 def body_length(ohms):
-    return (ohms - HEAD_OHMS) * BODY_WIDTH / SHEET - LENGTH_GAIN
+    return highpo.length(RES_WIDTH, ohms)
 
 
 def segment(name, low, high, ohms):

@@ -8,6 +8,14 @@ WIDTH_LOSS = 0.001
 LENGTH_GAIN = 0.247
 
 
+def head_ohms(width):
+    return HEAD_SHEET / (width - WIDTH_LOSS + HEAD_WIDTH_GAIN)
+
+
 def ohms(width, length):
-    head = HEAD_SHEET / (width - WIDTH_LOSS + HEAD_WIDTH_GAIN)
-    return head + SHEET * (length + LENGTH_GAIN) / (width - WIDTH_LOSS)
+    return head_ohms(width) + SHEET * (length + LENGTH_GAIN) / (width - WIDTH_LOSS)
+
+
+def length(width, ohms):
+    """The drawn length of a piece of the given width and resistance."""
+    return (ohms - head_ohms(width)) * (width - WIDTH_LOSS) / SHEET - LENGTH_GAIN
